@@ -1,0 +1,93 @@
+SHELL := /bin/bash
+PYTHON ?= python3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+CELLS := ku_fill_16 ku_decap_16
+PHYSICAL := ku_fill_16 ku_decap_16
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+CONFIG := signoff/kuplace.toml
+
+BUILT_LAYOUT := $(CELLS:%=build/layout/%.py)
+GDS := $(CELLS:%=build/gds/%.gds)
+BUILT_LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+CHARACTERISED := $(foreach corner,$(CORNERS),$(CELLS:%=build/characterise/$(corner)/%.json))
+BUILT_LIB := $(CORNERS:%=build/lib/kuplace_%.lib)
+BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
+
+.PHONY: all build refresh check test signoff venv clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: build refresh
+
+build: $(GDS) $(BUILT_LEF) $(BUILT_LIB) $(BUILT_VERILOG)
+
+# set-up
+venv: $(VENV)/.done
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e '.[test]'
+	touch $@
+
+# generated sources
+rules/sg13g2.py: rules/read_deck.py | $(VENV)/.done
+	$(PY) rules/read_deck.py --out $@
+
+kuplace/template_sg13g2.py: kuplace/template.py | $(VENV)/.done
+	$(PY) -m kuplace.template --read --out $@
+
+# layout scripts and GDS
+$(PHYSICAL:%=build/layout/%.py) &: kuplace/physical.py kuplace/template_sg13g2.py rules/sg13g2.py | $(VENV)/.done
+	$(PY) -m kuplace.physical --out build/layout $(PHYSICAL)
+
+build/gds/%.gds: build/layout/%.py | $(VENV)/.done
+	@mkdir -p $(@D)
+	$(PY) $< $@
+
+# abstracts and extraction
+build/lef/%.lef: build/gds/%.gds cells/%.cdl kuplace/views/lef.py | $(VENV)/.done
+	$(PY) -m kuplace.views.lef --gds $< --cdl cells/$*.cdl --out $@
+
+build/extracted/%.spice: build/gds/%.gds cells/%.cdl $(CONFIG)
+	signoff extract $(CONFIG) $*
+
+# characterisation, one ngspice process for each cell and corner
+define corner_rules
+build/characterise/$(1)/%.json: build/extracted/%.spice build/gds/%.gds cells/%.cdl kuplace/characterise.py kuplace/spice.py | $(VENV)/.done
+	$$(PY) -m kuplace.characterise --corner $(1) --cell $$* --netlist $$< --cdl cells/$$*.cdl --gds build/gds/$$*.gds --out $$@
+
+build/lib/kuplace_$(1).lib: $(CELLS:%=build/characterise/$(1)/%.json) kuplace/views/liberty.py | $(VENV)/.done
+	$$(PY) -m kuplace.views.liberty --corner $(1) --out $$@ $(CELLS:%=build/characterise/$(1)/%.json)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
+
+build/verilog/%.v: build/lib/kuplace_typ_1p20V_25C.lib cells/%.cdl kuplace/views/verilog.py | $(VENV)/.done
+	$(PY) -m kuplace.views.verilog --lib $< --cdl cells/$*.cdl --cell $* --out $@
+
+# committed views follow the build
+refresh: build
+	@for cell in $(CELLS); do \
+	  cp build/layout/$$cell.py layout/$$cell.py; \
+	  cp build/lef/$$cell.lef lef/$$cell.lef; \
+	  cp build/verilog/$$cell.v verilog/$$cell.v; \
+	done
+	@for corner in $(CORNERS); do cp build/lib/kuplace_$$corner.lib lib/kuplace_$$corner.lib; done
+
+# tests and sign-off
+test: build
+	$(PY) -m pytest -q
+
+signoff: build
+	signoff run $(CONFIG)
+
+check: build
+	$(PY) -m pytest -q
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

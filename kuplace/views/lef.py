@@ -1,0 +1,302 @@
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from kuplace.netlist import SUPPLIES, NetlistError, read
+from kuplace.views.liberty import publish
+
+SITE = "CoreSite"
+SITE_WIDTH_NM = 480
+ROW_HEIGHT_NM = 3780
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+BOUNDARY = (189, 4)
+
+# metal name: drawing, pin and text layers, from the bottom up
+METALS = {
+    "Metal1": ((8, 0), (8, 2), (8, 25)),
+    "Metal2": ((10, 0), (10, 2), (10, 25)),
+}
+VIAS = {"Via1": ((19, 0), "Metal1", "Metal2")}
+LAYER_ORDER = ("Metal1", "Via1", "Metal2")
+
+USES = {"VDD": "POWER", "VSS": "GROUND"}
+DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
+
+
+class LefError(Exception):
+    pass
+
+
+class Nodes:
+    def __init__(self):
+        self.parent = []
+        self.layer = []
+        self.polygon = []
+
+    def add(self, layer, polygon):
+        self.parent.append(len(self.parent))
+        self.layer.append(layer)
+        self.polygon.append(polygon)
+        return len(self.parent) - 1
+
+    def find(self, node):
+        while self.parent[node] != node:
+            self.parent[node] = self.parent[self.parent[node]]
+            node = self.parent[node]
+        return node
+
+    def join(self, first, second):
+        self.parent[self.find(first)] = self.find(second)
+
+
+class Cell:
+    def __init__(self, gds, name):
+        self.gds = str(gds)
+        self.layout = db.Layout()
+        try:
+            self.layout.read(self.gds)
+        except RuntimeError as error:
+            raise LefError(f"{self.gds}: cannot read: {error}") from None
+        if not self.layout.has_cell(name):
+            tops = ", ".join(sorted(cell.name for cell in self.layout.top_cells())) or "none"
+            raise LefError(f"{self.gds}: no cell {name} (top cells: {tops})")
+        self.cell = self.layout.cell(name)
+        self.name = name
+        self.dbu = self.layout.dbu
+
+    def region(self, layer):
+        index = self.layout.find_layer(*layer)
+        if index is None:
+            return db.Region()
+        return db.Region(self.cell.begin_shapes_rec(index)).merged()
+
+    def texts(self, layer):
+        index = self.layout.find_layer(*layer)
+        if index is None:
+            return []
+        found = db.Texts(self.cell.begin_shapes_rec(index))
+        return sorted(((text.string, text.x, text.y) for text in found.each()),
+                      key=lambda item: (item[0], item[1], item[2]))
+
+    def nm(self, value):
+        exact = value * self.dbu * 1000
+        rounded = round(exact)
+        if abs(exact - rounded) > 1e-6:
+            raise LefError(f"{self.gds}: coordinate {value * self.dbu} um is off the 1 nm grid")
+        return rounded
+
+    def um(self, value):
+        return f"{self.nm(value) / 1000:.3f}"
+
+
+def size(cell):
+    boundary = cell.region(BOUNDARY)
+    if boundary.is_empty():
+        raise LefError(f"{cell.gds}: {cell.name} has no prBoundary ({BOUNDARY[0]}/{BOUNDARY[1]})")
+    if boundary.count() != 1 or not boundary.is_box():
+        raise LefError(f"{cell.gds}: the prBoundary of {cell.name} is not one rectangle")
+    box = boundary.bbox()
+    if box.left != 0 or box.bottom != 0:
+        raise LefError(f"{cell.gds}: the prBoundary of {cell.name} starts at "
+                       f"({cell.um(box.left)}, {cell.um(box.bottom)}), not at the origin")
+    width = cell.nm(box.width())
+    height = cell.nm(box.height())
+    if width <= 0 or width % SITE_WIDTH_NM:
+        raise LefError(f"{cell.gds}: {cell.name} is {width / 1000:.3f} um wide, "
+                       f"not a whole number of {SITE_WIDTH_NM / 1000:.2f} um sites")
+    if height != ROW_HEIGHT_NM:
+        raise LefError(f"{cell.gds}: {cell.name} is {height / 1000:.3f} um high, "
+                       f"not {ROW_HEIGHT_NM / 1000:.2f} um")
+    return box
+
+
+def connect(cell):
+    nodes = Nodes()
+    by_metal = {}
+    for metal, (drawing, _, _) in METALS.items():
+        by_metal[metal] = [nodes.add(metal, polygon) for polygon in cell.region(drawing).each()]
+
+    for via, (layer, below, above) in VIAS.items():
+        for cut in cell.region(layer).each():
+            node = nodes.add(via, cut)
+            cut_region = db.Region(cut)
+            for metal in (below, above):
+                for other in by_metal[metal]:
+                    if not db.Region(nodes.polygon[other]).interacting(cut_region).is_empty():
+                        nodes.join(node, other)
+    return nodes
+
+
+def labels(cell, nodes):
+    found = {}
+    for metal, (_, pin, text) in METALS.items():
+        for layer in (text, pin):
+            for name, x, y in cell.texts(layer):
+                point = db.Point(x, y)
+                hits = [node for node in range(len(nodes.parent))
+                        if nodes.layer[node] == metal and nodes.polygon[node].inside(point)]
+                if not hits:
+                    raise LefError(f"{cell.gds}: pin {name} at ({cell.um(x)}, {cell.um(y)}) "
+                                   f"lies on no {metal}")
+                found.setdefault(name, set()).update(nodes.find(node) for node in hits)
+
+    owner = {}
+    for name in sorted(found):
+        for root in found[name]:
+            if root in owner and owner[root] != name:
+                raise LefError(f"{cell.gds}: pins {owner[root]} and {name} share one piece of metal")
+            owner[root] = name
+    return found, owner
+
+
+def shapes(cell, nodes, members):
+    by_layer = {}
+    for node in members:
+        by_layer.setdefault(nodes.layer[node], db.Region()).insert(nodes.polygon[node])
+
+    lines = []
+    for layer in LAYER_ORDER:
+        if layer not in by_layer:
+            continue
+        pieces = by_layer[layer].merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
+        records = []
+        for polygon in pieces.each():
+            if polygon.is_box():
+                box = polygon.bbox()
+                key = (box.bottom, box.left, box.top, box.right)
+                text = f"RECT {cell.um(box.left)} {cell.um(box.bottom)} {cell.um(box.right)} {cell.um(box.top)} ;"
+            else:
+                points = list(polygon.each_point_hull())
+                key = (polygon.bbox().bottom, polygon.bbox().left, polygon.bbox().top, polygon.bbox().right)
+                text = "POLYGON " + " ".join(f"{cell.um(p.x)} {cell.um(p.y)}" for p in points) + " ;"
+            records.append((key, text))
+        lines.append(f"LAYER {layer} ;")
+        lines.extend("  " + text for _, text in sorted(records))
+    return lines
+
+
+def diffusion_area_um2(cell, nodes, members):
+    metal1 = db.Region()
+    for node in members:
+        if nodes.layer[node] == "Metal1":
+            metal1.insert(nodes.polygon[node])
+    source_drain = (cell.region(ACTIV) - cell.region(GATPOLY)).merged()
+    contacts = cell.region(CONT).overlapping(metal1)
+    touched = source_drain.overlapping(contacts)
+    return sum(polygon.area() for polygon in touched.each()) * cell.dbu * cell.dbu
+
+
+def antenna(cell, subckt, pin, nodes, members):
+    direction = subckt.directions[pin]
+    layer = max((nodes.layer[node] for node in members if nodes.layer[node] in METALS),
+                key=list(METALS).index)
+    diode = subckt.has_diode(pin)
+    gate = subckt.gate_area_um2(pin)
+    lines = []
+    if direction in ("input", "inout") and (gate > 0 or not diode):
+        lines.append("ANTENNAMODEL OXIDE1 ;")
+        lines.append(f"  ANTENNAGATEAREA {gate:.4f} LAYER {layer} ;")
+    if direction in ("output", "inout") or diode:
+        area = diffusion_area_um2(cell, nodes, members)
+        lines.append(f"ANTENNADIFFAREA {area:.4f} LAYER {layer} ;")
+    return lines
+
+
+def macro_class(subckt):
+    if not subckt.signals:
+        return "CORE SPACER"
+    if subckt.devices and all(device.kind == "D" for device in subckt.devices):
+        return "CORE ANTENNACELL"
+    return "CORE"
+
+
+def build(gds, cdl, name=None):
+    subckt = read(cdl, name)
+    cell = Cell(gds, subckt.name)
+    box = size(cell)
+
+    for supply in SUPPLIES:
+        if supply not in subckt.ports:
+            raise LefError(f"{cdl}:{subckt.line}: {subckt.name} has no {supply} port")
+
+    nodes = connect(cell)
+    found, owner = labels(cell, nodes)
+    for port in subckt.ports:
+        if port not in found:
+            raise LefError(f"{cell.gds}: port {port} of {cdl} has no label in {cell.name}")
+    for label in sorted(found):
+        if label not in subckt.ports:
+            raise LefError(f"{cell.gds}: label {label} is not a port of {subckt.name} in {cdl}")
+
+    members = {port: [] for port in subckt.ports}
+    obstruction = []
+    for node in range(len(nodes.parent)):
+        root = nodes.find(node)
+        if root in owner:
+            members[owner[root]].append(node)
+        else:
+            obstruction.append(node)
+
+    out = [
+        "VERSION 5.7 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {cell.name}",
+        f"  CLASS {macro_class(subckt)} ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {cell.name} 0 0 ;",
+        f"  SIZE {cell.um(box.width())} BY {cell.um(box.height())} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {SITE} ;",
+    ]
+
+    for port in subckt.ports:
+        direction = "INOUT" if port in USES else DIRECTIONS[subckt.directions[port]]
+        out.append(f"  PIN {port}")
+        out.append(f"    DIRECTION {direction} ;")
+        if port in USES:
+            out.append(f"    USE {USES[port]} ;")
+            out.append("    SHAPE ABUTMENT ;")
+        else:
+            out.append("    USE SIGNAL ;")
+            out.extend("    " + line for line in antenna(cell, subckt, port, nodes, members[port]))
+        out.append("    PORT")
+        out.extend("      " + line for line in shapes(cell, nodes, members[port]))
+        out.append("    END")
+        out.append(f"  END {port}")
+
+    if obstruction:
+        out.append("  OBS")
+        out.extend("    " + line for line in shapes(cell, nodes, obstruction))
+        out.append("  END")
+
+    out.append(f"END {cell.name}")
+    out.append("")
+    out.append("END LIBRARY")
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m kuplace.views.lef")
+    parser.add_argument("--gds", required=True)
+    parser.add_argument("--cdl", required=True)
+    parser.add_argument("--cell", help="subcircuit to take when the CDL holds more than one")
+    parser.add_argument("--out", required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        publish(arguments.out, build(arguments.gds, arguments.cdl, arguments.cell))
+    except (LefError, NetlistError, OSError) as error:
+        Path(arguments.out).unlink(missing_ok=True)
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,225 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from kuplace.netlist import NetlistError, read
+from kuplace.views.liberty import LibertyError, parse, publish
+
+SEQUENTIAL = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
+DESCRIPTIONS = {
+    "is_filler_cell": "filler, no logic",
+    "is_decap_cell": "decoupling capacitance, no logic",
+}
+
+
+class VerilogError(Exception):
+    pass
+
+
+class Function:
+    # liberty precedence: inversion, then xor, then and, then or
+    TOKEN = re.compile(r"\s*(?:([A-Za-z_][\w\[\]]*)|([01])|(.))")
+
+    def __init__(self, text, pins, where):
+        self.where = where
+        self.pins = pins
+        self.items = []
+        for match in self.TOKEN.finditer(text.strip()):
+            name, constant, symbol = match.groups()
+            if name:
+                self.items.append(("name", name))
+            elif constant:
+                self.items.append(("constant", constant))
+            elif symbol and not symbol.isspace():
+                self.items.append(("symbol", symbol))
+        self.index = 0
+
+    def fail(self, message):
+        raise VerilogError(f"{self.where}: {message}")
+
+    def peek(self):
+        return self.items[self.index] if self.index < len(self.items) else ("end", "")
+
+    def take(self):
+        item = self.peek()
+        self.index += 1
+        return item
+
+    def translate(self):
+        if not self.items:
+            self.fail("empty function")
+        result = self.either()
+        if self.peek()[0] != "end":
+            self.fail(f"unexpected '{self.peek()[1]}' in function")
+        return result
+
+    def either(self):
+        terms = [self.both()]
+        while self.peek() in (("symbol", "+"), ("symbol", "|")):
+            self.take()
+            terms.append(self.both())
+        return terms[0] if len(terms) == 1 else "(" + " | ".join(terms) + ")"
+
+    def starts_operand(self):
+        kind, value = self.peek()
+        return kind in ("name", "constant") or value in ("(", "!")
+
+    def both(self):
+        terms = [self.exclusive()]
+        while True:
+            if self.peek() in (("symbol", "*"), ("symbol", "&")):
+                self.take()
+            elif not self.starts_operand():
+                break
+            terms.append(self.exclusive())
+        return terms[0] if len(terms) == 1 else "(" + " & ".join(terms) + ")"
+
+    def exclusive(self):
+        terms = [self.unary()]
+        while self.peek() == ("symbol", "^"):
+            self.take()
+            terms.append(self.unary())
+        return terms[0] if len(terms) == 1 else "(" + " ^ ".join(terms) + ")"
+
+    def unary(self):
+        if self.peek() == ("symbol", "!"):
+            self.take()
+            return f"~{self.unary()}"
+        kind, value = self.take()
+        if kind == "name":
+            if value not in self.pins:
+                self.fail(f"function names {value}, which is not an input of the cell")
+            result = value
+        elif kind == "constant":
+            result = f"1'b{value}"
+        elif value == "(":
+            result = self.either()
+            if self.take() != ("symbol", ")"):
+                self.fail("unbalanced parentheses in function")
+        else:
+            self.fail(f"unexpected '{value}' in function")
+        while self.peek() == ("symbol", "'"):
+            self.take()
+            result = f"~{result}"
+        return result
+
+
+def middle(table, where):
+    rows = [value for kind, value in table.complex if kind == "values"]
+    if not rows:
+        raise VerilogError(f"{where}: table {table.kind} has no values")
+    try:
+        grid = [[float(item) for item in row.split(",")] for row in rows[0]]
+    except ValueError:
+        raise VerilogError(f"{where}: table {table.kind} has a value that is not a number") from None
+    row = grid[len(grid) // 2]
+    return row[len(row) // 2]
+
+
+def delays(pin, where):
+    found = {}
+    for timing in pin.children("timing"):
+        related = timing.attributes.get("related_pin", "").split()
+        kind = timing.attributes.get("timing_type", "combinational")
+        if kind != "combinational":
+            raise VerilogError(f"{where}: {pin.name} has a {kind} arc, which has no Verilog form yet")
+        values = []
+        for table in ("cell_rise", "cell_fall"):
+            groups = timing.children(table)
+            if not groups:
+                raise VerilogError(f"{where}: an arc of {pin.name} has no {table}")
+            values.append(middle(groups[0], where))
+        for name in related:
+            rise, fall = found.get(name, (0.0, 0.0))
+            found[name] = (max(rise, values[0]), max(fall, values[1]))
+    return found
+
+
+def build(lib, cdl, name):
+    subckt = read(cdl, name)
+    library = parse(lib)
+    cell = library.child("cell", name)
+    if cell is None:
+        raise VerilogError(f"{lib}: no cell {name}")
+    where = f"{lib}:{cell.line}"
+
+    for kind in SEQUENTIAL:
+        if cell.children(kind):
+            raise VerilogError(f"{where}: {name} is sequential, which has no Verilog form yet")
+    pins = {pin.name: pin for pin in cell.children("pin")}
+    if cell.children("bus") or cell.children("bundle"):
+        raise VerilogError(f"{where}: {name} has buses, which have no Verilog form yet")
+    if sorted(pins) != sorted(subckt.signals):
+        raise VerilogError(f"{where}: pins of {name} ({' '.join(sorted(pins)) or 'none'}) do not match "
+                           f"the signal ports of {cdl} ({' '.join(sorted(subckt.signals)) or 'none'})")
+    for port in subckt.signals:
+        liberty = pins[port].attributes.get("direction", "")
+        if liberty != subckt.directions[port]:
+            raise VerilogError(f"{where}: pin {port} is {liberty or 'without direction'} in Liberty "
+                               f"and {subckt.directions[port]} in {cdl}")
+
+    description = next((text for flag, text in DESCRIPTIONS.items()
+                        if cell.attributes.get(flag) == "true"), None)
+    if not pins and description is None:
+        raise VerilogError(f"{where}: {name} has no pins and is neither filler nor decap")
+
+    ports = subckt.signals
+    inputs = [port for port in ports if subckt.directions[port] == "input"]
+    outputs = [port for port in ports if subckt.directions[port] == "output"]
+    if any(subckt.directions[port] == "inout" for port in ports):
+        raise VerilogError(f"{where}: {name} has an inout pin, which has no Verilog form yet")
+
+    out = ["`timescale 1ns/10ps", "`celldefine"]
+    if description:
+        out.append(f"// {description}")
+    out.append(f"module {name} ({', '.join(ports)});")
+    if outputs:
+        out.append(f"\toutput {', '.join(outputs)};")
+    if inputs:
+        out.append(f"\tinput {', '.join(inputs)};")
+
+    arcs = []
+    if outputs:
+        out.append("")
+    for port in outputs:
+        pin = pins[port]
+        if "three_state" in pin.attributes:
+            raise VerilogError(f"{where}: {port} is three-state, which has no Verilog form yet")
+        function = pin.attributes.get("function")
+        if not function:
+            raise VerilogError(f"{where}: output {port} has no function")
+        expression = Function(function, inputs, f"{where}: {port}").translate()
+        out.append(f"\tassign {port} = {expression};")
+        for related, (rise, fall) in sorted(delays(pin, where).items()):
+            if related not in inputs:
+                raise VerilogError(f"{where}: an arc of {port} starts at {related}, which is not an input")
+            arcs.append(f"\t\t({related} => {port}) = ({rise:.4f}, {fall:.4f});")
+
+    out.append("")
+    out.append("\tspecify")
+    out.extend(arcs)
+    out.append("\tendspecify")
+    out.append("endmodule")
+    out.append("`endcelldefine")
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m kuplace.views.verilog")
+    parser.add_argument("--lib", required=True)
+    parser.add_argument("--cdl", required=True)
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--out", required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        publish(arguments.out, build(arguments.lib, arguments.cdl, arguments.cell))
+    except (VerilogError, LibertyError, NetlistError, OSError) as error:
+        Path(arguments.out).unlink(missing_ok=True)
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

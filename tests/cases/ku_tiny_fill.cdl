@@ -1,0 +1,3 @@
+.SUBCKT ku_tiny VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

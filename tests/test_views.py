@@ -1,0 +1,248 @@
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from kuplace.netlist import NetlistError, read
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+CORNER = "typ_1p20V_25C"
+
+BAD_CDL = {
+    "garbled_line.cdl": ("garbled_line.cdl:4:", "bad value '1.1.2u'"),
+    "unknown_model.cdl": ("unknown_model.cdl:3:", "unknown device model 'nokit_nmos'"),
+    "missing_pin.cdl": ("missing_pin.cdl:2:", "PININFO pin A is not on the .SUBCKT"),
+    "nonpositive_size.cdl": ("nonpositive_size.cdl:3:", "l=0, which must be positive"),
+}
+
+
+def run(module, *arguments):
+    return subprocess.run([sys.executable, "-m", module, *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def draw(path, boxes, labels, width=960):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("ku_tiny")
+    cell.shapes(layout.layer(189, 4)).insert(db.Box(0, 0, width, 3780))
+    for layer, box in [((8, 0), (0, -220, width, 220)), ((8, 0), (0, 3560, width, 4000)), *boxes]:
+        cell.shapes(layout.layer(*layer)).insert(db.Box(*box))
+    for name, x, y in [("VSS", width // 2, 0), ("VDD", width // 2, 3780), *labels]:
+        cell.shapes(layout.layer(8, 25)).insert(db.Text(name, x, y))
+    layout.write(str(path))
+    return path
+
+
+def block(text, start, end):
+    return text[text.index(start):text.index(end, text.index(start))]
+
+
+# netlist
+
+def test_filler_and_continuation():
+    filler = read(CASES / "ku_tiny_fill.cdl")
+    assert filler.ports == ("VDD", "VSS") and filler.devices == [] and filler.signals == []
+
+    inverter = read(CASES / "ku_tiny_inv.cdl")
+    assert inverter.directions == {"A": "input", "Y": "output", "VDD": "inout", "VSS": "inout"}
+    nmos = inverter.devices[0]
+    assert nmos.nets == ("Y", "A", "VSS", "VSS")
+    assert nmos.parameters["l"] == pytest.approx(130e-9)
+    assert inverter.gate_area_um2("A") == pytest.approx(0.2418)
+
+
+@pytest.mark.parametrize("name", sorted(BAD_CDL))
+def test_bad_cdl_raises(name):
+    where, message = BAD_CDL[name]
+    with pytest.raises(NetlistError) as error:
+        read(CASES / name)
+    assert where in str(error.value) and message in str(error.value)
+
+
+@pytest.mark.parametrize("name", sorted(BAD_CDL))
+def test_bad_cdl_leaves_no_view(name, tmp_path, library):
+    where, _ = BAD_CDL[name]
+    gds = draw(tmp_path / "ku_tiny.gds", [], [])
+    lef = tmp_path / "ku_tiny.lef"
+    verilog = tmp_path / "ku_tiny.v"
+    lef.write_text("stale\n")
+    verilog.write_text("stale\n")
+
+    result = run("kuplace.views.lef", "--gds", gds, "--cdl", CASES / name, "--out", lef)
+    assert result.returncode != 0 and where in result.stderr
+    assert not lef.exists()
+
+    result = run("kuplace.views.verilog", "--lib", library, "--cdl", CASES / name, "--cell", "ku_tiny",
+                 "--out", verilog)
+    assert result.returncode != 0 and where in result.stderr
+    assert not verilog.exists()
+    assert not list(tmp_path.glob(".*.tmp"))
+
+
+# lef
+
+def test_lef_pins_and_obstruction(tmp_path):
+    strap = ((8, 0), (300, 2200, 500, 3560))
+    floating = ((8, 0), (600, 1000, 800, 1400))
+    gds = draw(tmp_path / "ku_tiny.gds", [strap, floating], [])
+    lef = tmp_path / "ku_tiny.lef"
+    result = run("kuplace.views.lef", "--gds", gds, "--cdl", CASES / "ku_tiny_fill.cdl", "--out", lef)
+    assert result.returncode == 0, result.stderr
+
+    text = lef.read_text()
+    assert "  CLASS CORE SPACER ;" in text
+    assert "  SIZE 0.960 BY 3.780 ;" in text
+    assert "  SITE CoreSite ;" in text and "\nSITE" not in text
+    vdd = block(text, "PIN VDD", "END VDD")
+    vss = block(text, "PIN VSS", "END VSS")
+    assert "USE POWER" in vdd and "SHAPE ABUTMENT" in vdd
+    assert "RECT 0.300 2.200 0.500 3.560 ;" in vdd
+    assert "RECT 0.000 3.560 0.960 4.000 ;" in vdd
+    assert "USE GROUND" in vss and "RECT 0.000 -0.220 0.960 0.220 ;" in vss
+    obstruction = block(text, "  OBS", "  END\n")
+    assert "RECT 0.600 1.000 0.800 1.400 ;" in obstruction
+    assert "0.300 2.200" not in obstruction
+
+    again = tmp_path / "again.lef"
+    run("kuplace.views.lef", "--gds", gds, "--cdl", CASES / "ku_tiny_fill.cdl", "--out", again)
+    assert again.read_bytes() == lef.read_bytes()
+
+
+def test_lef_antenna(tmp_path):
+    boxes = [
+        ((8, 0), (100, 1500, 300, 1900)),
+        ((1, 0), (500, 1000, 900, 1500)),
+        ((5, 0), (650, 800, 750, 1700)),
+        ((6, 0), (520, 1200, 600, 1280)),
+        ((8, 0), (500, 1150, 620, 2500)),
+    ]
+    gds = draw(tmp_path / "ku_tiny.gds", boxes, [("A", 200, 1700), ("Y", 560, 2000)])
+    lef = tmp_path / "ku_tiny.lef"
+    result = run("kuplace.views.lef", "--gds", gds, "--cdl", CASES / "ku_tiny_inv.cdl", "--out", lef)
+    assert result.returncode == 0, result.stderr
+
+    text = lef.read_text()
+    assert "  CLASS CORE ;" in text
+    pin_a = block(text, "PIN A", "END A")
+    pin_y = block(text, "PIN Y", "END Y")
+    assert "DIRECTION INPUT" in pin_a and "ANTENNAGATEAREA 0.2418 LAYER Metal1 ;" in pin_a
+    assert "DIRECTION OUTPUT" in pin_y and "ANTENNADIFFAREA 0.0750 LAYER Metal1 ;" in pin_y
+
+
+@pytest.mark.parametrize("case, message", [
+    ("label", "port A of"),
+    ("width", "not a whole number of 0.48 um sites"),
+])
+def test_lef_refuses(tmp_path, case, message):
+    if case == "label":
+        gds = draw(tmp_path / "ku_tiny.gds", [((8, 0), (100, 1500, 300, 1900))], [("Y", 200, 1700)])
+    else:
+        gds = draw(tmp_path / "ku_tiny.gds", [], [], width=1000)
+    lef = tmp_path / "ku_tiny.lef"
+    lef.write_text("stale\n")
+    result = run("kuplace.views.lef", "--gds", gds, "--cdl", CASES / "ku_tiny_inv.cdl", "--out", lef)
+    assert result.returncode != 0 and message in result.stderr
+    assert not lef.exists()
+
+
+# liberty
+
+def characterised(folder, cell, role, **changes):
+    record = {"cell": cell, "corner": CORNER, "role": role, "vdd": 1.2, "temp": 25.0,
+              "width_um": 7.68, "height_um": 3.78, "leakage_w": 2.3e-10,
+              "leakage_states": [], "pin_capacitance_f": {}}
+    record.update(changes)
+    record = {key: value for key, value in record.items() if value is not None}
+    path = folder / f"{cell}.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+@pytest.fixture(scope="module")
+def library(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("liberty")
+    paths = [characterised(folder, "ku_fill_16", "filler", leakage_w=1.5e-16),
+             characterised(folder, "ku_decap_16", "decap")]
+    out = folder / f"kuplace_{CORNER}.lib"
+    result = run("kuplace.views.liberty", "--corner", CORNER, "--out", out, *paths)
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+def test_liberty_content(library, tmp_path):
+    text = library.read_text()
+    assert text.startswith(f"library (kuplace_{CORNER}) {{")
+    assert text.index("cell (ku_decap_16)") < text.index("cell (ku_fill_16)")
+    assert "area : 29.0304;" in text
+    assert "cell_leakage_power : 230.00000;" in text
+    assert "is_decap_cell : true;" in text and "is_filler_cell : true;" in text
+
+    again = tmp_path / "again.lib"
+    paths = sorted(library.parent.glob("*.json"), reverse=True)
+    run("kuplace.views.liberty", "--corner", CORNER, "--out", again, *paths)
+    assert again.read_bytes() == library.read_bytes()
+
+
+@pytest.mark.skipif(shutil.which("sta") is None or shutil.which("yosys") is None, reason="no sta or yosys")
+def test_liberty_read_cleanly(library, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {library}\n")
+    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0 and "warning" not in log.lower() and "error" not in log.lower(), log
+
+    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {library}"], capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0 and "warning" not in log.lower(), log
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"leakage_w": -1e-12}, "negative"),
+    ({"leakage_w": None}, "leakage_w is missing"),
+    ({"corner": "slow_1p08V_125C"}, "corner 'slow_1p08V_125C' is not typ_1p20V_25C"),
+    ({"width_um": 7.7}, "not a whole number of 0.48 um sites"),
+])
+def test_liberty_refuses(tmp_path, changes, message):
+    good = characterised(tmp_path, "ku_fill_16", "filler")
+    bad = characterised(tmp_path, "ku_decap_16", "decap", **changes)
+    out = tmp_path / "out.lib"
+    out.write_text("stale\n")
+    result = run("kuplace.views.liberty", "--corner", CORNER, "--out", out, good, bad)
+    assert result.returncode != 0
+    assert f"{bad}:" in result.stderr and message in result.stderr
+    assert not out.exists()
+
+
+# verilog
+
+def test_verilog_filler(library, tmp_path):
+    out = tmp_path / "ku_tiny.v"
+    cdl = tmp_path / "ku_fill_16.cdl"
+    cdl.write_text((CASES / "ku_tiny_fill.cdl").read_text().replace("ku_tiny", "ku_fill_16"))
+    result = run("kuplace.views.verilog", "--lib", library, "--cdl", cdl, "--cell", "ku_fill_16", "--out", out)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert "module ku_fill_16 ();" in text and "`celldefine" in text
+    assert "\tspecify\n\tendspecify\n" in text
+
+
+@pytest.mark.skipif(not KIT.exists(), reason="no kit")
+def test_verilog_from_kit(tmp_path):
+    lib = KIT / "lib" / f"sg13g2_stdcell_{CORNER}.lib"
+    cdl = KIT / "cdl" / "sg13g2_stdcell.cdl"
+    out = tmp_path / "cell.v"
+    result = run("kuplace.views.verilog", "--lib", lib, "--cdl", cdl, "--cell", "sg13g2_nand2_1", "--out", out)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert "assign Y = ~(A & B);" in text and "(A => Y) = (" in text
+
+    result = run("kuplace.views.verilog", "--lib", lib, "--cdl", cdl, "--cell", "sg13g2_dfrbp_1", "--out", out)
+    assert result.returncode != 0 and "sequential" in result.stderr and not out.exists()
