@@ -1,0 +1,63 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from kuplace import startup
+from kuplace.library import CORNERS
+
+ROOT = Path(__file__).resolve().parents[1]
+EXTRACTED = ROOT / "build" / "extracted" / "ku_decap_16.spice"
+
+
+def test_decap_gates_settle_from_every_start_state(tmp_path):
+    lines, failures = startup.check("ku_decap_16", EXTRACTED, tmp_path)
+    print("\n".join(lines))
+    assert len(lines) == 4 * len(CORNERS)
+    assert failures == []
+
+
+def test_pair_without_startup_diode_latches_off(tmp_path):
+    # MN2 is the only device whose drain and gate are both on x
+    text = EXTRACTED.read_text()
+    diode = re.compile(r"^X\S+ x x VSS VSS sg13_lv_nmos .*\n", re.MULTILINE | re.IGNORECASE)
+    assert len(diode.findall(text)) == 1
+    netlist = tmp_path / "ku_decap_16_without_mn2.spice"
+    netlist.write_text(diode.sub("", text))
+
+    lines, failures = startup.check("ku_decap_16", netlist, tmp_path / "runs", corners=("typ_1p20V_25C",))
+    print("\n".join(lines))
+    assert ("typ_1p20V_25C", "x=1.2 y=0") in {(corner, label) for corner, label, *_ in failures}
+
+
+@pytest.mark.parametrize("level, fails", [(0.119, False), (0.121, True), (-0.121, True)])
+def test_low_node_limit(level, fails):
+    levels = {("x", time): level for time in startup.JUDGED_NS}
+    levels.update({("y", time): 1.2 for time in startup.JUDGED_NS})
+    assert bool(startup.judge(levels, startup.DECAP_NODES, 1.2)) == fails
+
+
+@pytest.mark.parametrize("level, fails", [(1.081, False), (1.079, True), (1.321, True)])
+def test_high_node_limit(level, fails):
+    levels = {("x", time): 0.0 for time in startup.JUDGED_NS}
+    levels.update({("y", time): level for time in startup.JUDGED_NS})
+    assert bool(startup.judge(levels, startup.DECAP_NODES, 1.2)) == fails
+
+
+def test_drift_between_judged_times_fails():
+    early, late = startup.JUDGED_NS
+    levels = {("x", early): 0.5, ("x", late): 0.0, ("y", early): 1.2, ("y", late): 1.2}
+    assert startup.judge(levels, startup.DECAP_NODES, 1.2) == [("x", early, 0.5)]
+    levels = {("x", early): 0.0, ("x", late): 0.5, ("y", early): 1.2, ("y", late): 1.2}
+    assert startup.judge(levels, startup.DECAP_NODES, 1.2) == [("x", late, 0.5)]
+
+
+def test_missing_level_fails():
+    levels = {("x", time): 0.0 for time in startup.JUDGED_NS}
+    with pytest.raises(startup.StartupError, match="no level for y"):
+        startup.judge(levels, startup.DECAP_NODES, 1.2)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(startup.StartupError, match="no extracted netlist"):
+        startup.check("ku_decap_16", tmp_path / "absent.spice", tmp_path)
