@@ -86,8 +86,9 @@ signoff: build
 	signoff run $(CONFIG)
 
 check: build
-	$(PY) -m pytest -q
-	signoff run $(CONFIG)
+	@echo "open items (signoff/pending):" && grep -v '^#' signoff/pending | grep -v '^$$'
+	@begin=$$SECONDS; $(PY) -m pytest -q && echo "check: tests took $$((SECONDS - begin)) s"
+	@begin=$$SECONDS; signoff run $(CONFIG) && echo "check: signoff run took $$((SECONDS - begin)) s"
 
 clean:
 	rm -rf build

@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was reviewed once before design work began (findings R1 to R10), and a
+second reading of the plan and the specification raised three more cases (S1 to
+S3). Each finding is kept here with the case that fails, its severity, the fix
+and the test or run that covers it. Where that test is not built yet, the row
+names the open item in signoff/pending that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - An inverter ring with a NAND enable and an odd number of inverters has
+       an even number of inversions with the enable high, so it latches.
+     - high
+     - An even number of inverters behind the NAND, an odd number of inverting
+       stages in all. The inverter's own stage delay is the period less the
+       NAND's part, over the number of inverters.
+     - Not built yet: ``plan:benches:ring_inv`` and ``plan:die:ring_ku_inv``.
+       The ring bench must show oscillation on both inverter rings at both
+       corners.
+   * - R2
+     - ku_antdiode_2 without the diode marker 99/31 has no dantenna for Magic
+       or the kit's LVS deck, so LVS fails and no netlist is extracted. Ant.g
+       and Ant.h were checked by nothing.
+     - high
+     - The marker is part of the template and of the rule table's layers.
+       Ant.g and Ant.h are modelled, and the kit's antenna deck runs on the
+       cell, the block and the die.
+     - The marker's extension (0.02 um beyond the diode's Activ, read from
+       sg13g2_antennanp) is in the template, tested by
+       ``tests/test_template.py``. Ant.g, Ant.h and Ant.i are in the rule
+       table, tested by ``tests/test_rules.py``. The cell, its LVS and the
+       antenna deck runs are open: ``plan:cells:ku_antdiode_2`` and
+       ``plan:flow:antenna_deck``.
+   * - R3
+     - Fill and decap cells in FILL_CELLS are placed after detailed routing,
+       greedily by width, so one of two 16-site cells is never placed, and
+       decaps placed after routing are not clean.
+     - high
+     - One ku_fill_16, ku_decap_16 and ku_decap_32 each are instantiated and
+       placed before global routing. FILL_CELLS holds fillers of distinct
+       widths only.
+     - Not built yet: ``kuplace:routed`` and ``plan:block:routed``.
+   * - R4
+     - The flow's antenna repair would put a kit diode on the bare arm of the
+       antenna pair, and without ANTENNADIFFAREA it would add one beside
+       ku_antdiode_2. A bare arm past Ant.b would need a waived rule.
+     - high
+     - Every LEF pin carries antenna figures. The bare arm stays just under
+       the Ant.b ratio and the protected arm is several times longer. The
+       pair's nets are kept out of antenna repair.
+     - The LEF writer puts ANTENNAGATEAREA on inputs and ANTENNADIFFAREA on
+       outputs and diode pins, tested by ``tests/test_views.py`` against the
+       kit's own LEF figures. The die is open: ``plan:die:antenna_pair``.
+   * - R5
+     - 7 by 7 grids at two corners and unbudgeted fault replays bring CI to
+       about 69 minutes against 60.
+     - high
+     - 5 by 5 grids plus the ring operating point, one ngspice process per
+       cell and corner, each fault's build remaking one cell.
+     - doc/budget.md records each CI step measured so far. Steps not built
+       yet are open in signoff/pending.
+   * - R6
+     - The kit's rings cannot come within 5 % of the kit's Liberty (10.9 % for
+       sg13g2_inv_8, 3.5 % and 8.6 % for sg13g2_nand2_2).
+     - high
+     - The project's rings are held to their own Liberty. The kit's rings
+       against the kit's Liberty are stretch rows, and the two libraries are
+       compared by simulation, both extracted.
+     - The stretch rows ring_kit_inv_liberty and ring_kit_nand_liberty stand
+       in the locked limits. The benches are open: ``plan:benches:ring_inv``
+       and ``plan:benches:ring_nand``.
+   * - R7
+     - A cut on width alone returns the first minimum-width leaf, which on
+       ku_nand2_ro_4 leaves four gates misaligned.
+     - medium
+     - Pruning compares the whole objective tuple, the reported width is
+       asserted against the lower bound, and the enumeration test checks the
+       bound.
+     - Not built yet: ``plan:flow:placer`` and ``plan:faults:bound_plus_one``.
+   * - R8
+     - An UNKNOWN at W - 1 both failed the build and was to be marked 'bound
+       only'.
+     - medium
+     - UNKNOWN at W fails the build. UNKNOWN at W - 1 writes a 'bound only'
+       certificate and a pending row. Fill and decap cells are 'bound only' by
+       name.
+     - Not built yet: ``plan:flow:certificates``.
+   * - R9
+     - CP-SAT's conflict limit does not bound presolve, and PySAT's
+       solve_limited returns None on an exhausted budget, which reads as
+       unroutable.
+     - medium
+     - CP-SAT gets max_deterministic_time beside the conflict limit. PySAT
+       uses Cadical195, and None is UNKNOWN, which is a failure.
+     - Not built yet: ``plan:flow:router``, with a pigeonhole instance that
+       must exhaust its budget and fail.
+   * - R10
+     - ku_spare_mux2's W - 1 proof rests on routing, and its time was never
+       measured.
+     - medium
+     - The conflict limit is set from a rate measured on two cores, and the
+       gap bound may join the certificate model as a redundant constraint.
+     - Not built yet: ``plan:flow:certificates``; the run time goes into
+       doc/budget.md.
+   * - S1
+     - No die structure times a spare cell. ku_spare_a is only in a shift
+       register, which at a 10 MHz probe clock shifts the same data with a
+       NOR2 ten times slower, and ku_spare_mux2 is on the die nowhere.
+     - high
+     - Gated rings with dividers through ku_spare_mux2 (one on its data path,
+       one on its select path) and through the NAND2, NOR2 and inverter of
+       ku_spare_a.
+     - Not built yet: ``plan:die:ring_ku_spare_mux2`` and
+       ``plan:die:ring_ku_spare_a``.
+   * - S2
+     - Wire that the router adds to each ring stage slows a small drive more
+       than a large one, so the silicon ratio of the project's drive 4 NAND to
+       the kit's drive 2 NAND reads low (0.88 instead of 1.0 for 4 fF of wire
+       on 12 and 24 fF stages), and the flow may also resize or buffer stages.
+     - high
+     - Each ring is placed as a fixed compact array with matched, pre-routed
+       links and marked dont_touch. The ring benches simulate the extracted
+       rings with their wires, and the silicon ratio is corrected for them.
+     - Not built yet: ``plan:die:ring_placement``. WIRE_LOAD_STUDY
+   * - S3
+     - A row with only a maximum passes a large error or leakage that carries
+       a sign: a ring 25 % faster than its Liberty gives -25 %, and ngspice
+       reports a delivering source's current as negative, so a diode leaking
+       50 nA would read -50.
+     - high
+     - Every such figure is a magnitude, taken for each pin before the worst
+       pin is chosen.
+     - decap_dc and fill_dc print leakage as the supply current's magnitude.
+       ``tests/test_benches.py`` runs both benches on ideal elements with
+       currents of either sign just past the specification's limits. The
+       ring and diode benches are open: ``plan:rows:magnitudes``.

@@ -1,0 +1,60 @@
+# kuplace
+
+kuplace is a generator and library of physical-only and spare standard cells for IHP SG13G2. Its cells sit in the kit's 3.78 um row beside sg13g2_stdcell and abut it in every flip. Each cell starts as a CDL netlist written for it, is drawn by a generated KLayout Python script, is characterised with ngspice on the netlist that the sign-off extraction writes, and ships with LEF, Liberty at two corners and Verilog.
+
+The library now holds two signed-off physical cells, ku_fill_16 and ku_decap_16. The other cells of the first release, the placer and router, the routed block and the test die are listed as open items in signoff/pending.
+
+## Set-up
+
+On a fresh machine, from the repository root:
+
+    make          # builds every cell and view under build/ and refreshes the committed views
+    make check    # runs the tests and `signoff run signoff/kuplace.toml`
+
+`make` creates a Python 3.11 virtual environment in .venv and installs the packages that pyproject.toml names. Every package was served from PyPI, so nothing is replaced. The flow needs these tools on PATH, as the machine provides them: ngspice, Magic, Netgen, KLayout, Yosys, OpenSTA (`sta`) and `signoff`, with the kit under `$PDK_ROOT/ihp-sg13g2` (default /opt/pdk).
+
+`signoff` is the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items listed in signoff/pending, each with its reason, and no release is cut while that list holds a row.
+
+## Cells
+
+| cell | function | width | sites | nearest kit cells |
+|---|---|---|---|---|
+| ku_fill_16 | filler with the row's well and substrate ties | 7.68 um | 16 | two sg13g2_fill_8 |
+| ku_decap_16 | decoupling capacitor, no gate on a rail | 7.68 um | 16 | two sg13g2_decap_8 (6.72 um) |
+
+Every cell has VDD and VSS on its Metal1 rails, at VSS y = -0.22 to 0.22 um and VDD y = 3.56 to 4.00 um. The row template, read from the kit's own cells by `python -m kuplace.template --read`, is kept in kuplace/template_sg13g2.py. The rule values come from the kit's KLayout deck through rules/read_deck.py, which writes rules/sg13g2.py.
+
+ku_decap_16 holds a PMOS capacitor (W 1.24 um, L 6.27 um) whose gate is the low node X and an NMOS capacitor (W 0.42 um, L 5.76 um) whose gate is the high node Y. MP1 pulls Y up when X is low, MN1 pulls X down when Y is high, and the diode-connected MN2 clamps X near VSS from any start state, so the pair comes up with both capacitors in inversion. The NMOS capacitor is kept narrow because its gate leaks about six times more current per fF than the PMOS one. The start-up is simulated at both corners from all four start states of X and Y by tests/test_startup.py.
+
+The kit ships no sg13g2_nand2_4. Wherever the project's drive 4 ring NAND is compared with the kit, sg13g2_nand2_2 stands in for it, stage for stage.
+
+## Figures
+
+The decap and fill cells have no logic, so the DC benches benches/decap_dc.sp and benches/fill_dc.sp stand in for signoff's logic and arc checks. Each measures the project's cell and the kit's cells of the same width class in the same run, on the extracted netlists. Leakage is the supply current's magnitude at VDD, and capacitance is the reactive supply current at 1 MHz over 2 pi f.
+
+| figure | typ_1p20V_25C | slow_1p08V_125C | limit |
+|---|---|---|---|
+| decap_dc.cap_ratio_16 (ku_decap_16 over two sg13g2_decap_8) | 1.818 | 1.818 | at least 1.0 |
+| decap_dc.leak_per_cap_ratio_16 | 0.827 | 0.860 | at most 1.1 |
+| ku_decap_16 capacitance | 129.9 fF | 124.0 fF | |
+| ku_decap_16 leakage | 1.97 nA | 0.57 nA | |
+| fill_dc.leak_16_pa | 0 pA | 0 pA | at most 1 pA |
+| fill_dc.cap_16_ff | 0.50 fF | 0.50 fF | reported |
+
+These values were printed by `signoff run signoff/kuplace.toml` on the build of this commit. The fill cell's supply current is zero because Magic extracts no device from it; the junction between NWell and substrate is not part of the extracted netlist of either the project's or the kit's filler.
+
+## Repository
+
+| path | contents |
+|---|---|
+| cells/ | CDL netlists, one per cell |
+| rules/ | the rule table and its generator |
+| kuplace/ | the Python package: template, rule table access, physical cells, netlist reader, characterisation, views |
+| layout/ | generated KLayout Python scripts, one per cell |
+| lef/, lib/, verilog/ | committed views |
+| benches/ | ngspice decks for the specification's rows |
+| signoff/ | kuplace.toml, the locked kuplace.limits.toml, pending |
+| doc/ | design_review.rst, budget.md |
+| tests/ | pytest suites, tests/cases/ (inputs the project writes), tests/fixtures/ (files taken from elsewhere) |
+
+The layout scripts, LEF, Liberty and Verilog are generated and committed. CI builds them again under build/ and signoff's rebuilt check compares the two. GDS, extraction output and logs stay under build/.
