@@ -5,8 +5,8 @@ PY := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-CELLS := ku_fill_16 ku_decap_16
-PHYSICAL := ku_fill_16 ku_decap_16
+CELLS := ku_fill_16 ku_fill_3 ku_decap_16 ku_decap_32
+PHYSICAL := $(CELLS)
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 CONFIG := signoff/kuplace.toml
 

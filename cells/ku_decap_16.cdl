@@ -1,7 +1,7 @@
 * ku_decap_16: decoupling capacitor of 16 sites
-* X is held low and drives the PMOS capacitor, Y is held high and drives the
-* NMOS capacitor; MN2 pulls X down from any start state, so the pair always
-* settles with both capacitors in inversion
+* MN2 clamps X near VSS from any start state, MP1 then pulls Y high and MN1
+* holds X low. X is the gate of the PMOS capacitor and Y that of the NMOS one,
+* so both capacitors come up in inversion.
 .SUBCKT ku_decap_16 VDD VSS
 *.PININFO VDD:B VSS:B
 MP1 Y X VDD VDD sg13_lv_pmos m=1 w=1.24u l=0.13u ng=1

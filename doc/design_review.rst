@@ -4,7 +4,10 @@ Design review
 The plan was reviewed once before design work began (findings R1 to R10), and a
 second reading of the plan and the specification raised three more cases (S1 to
 S3). Each finding is kept here with the case that fails, its severity, the fix
-and the test or run that covers it. Where that test is not built yet, the row
+and the test or run that covers it. The three later cases were found by reading
+alone. S2 was checked with a short ring simulation and S3 with the benches'
+tests. S1 concerns which structures the die holds, so no simulation bears on
+it. Where that test is not built yet, the row
 names the open item in signoff/pending that holds it.
 
 .. list-table::
@@ -130,7 +133,12 @@ names the open item in signoff/pending that holds it.
      - Each ring is placed as a fixed compact array with matched, pre-routed
        links and marked dont_touch. The ring benches simulate the extracted
        rings with their wires, and the silicon ratio is corrected for them.
-     - Not built yet: ``plan:die:ring_placement``. WIRE_LOAD_STUDY
+     - Not built yet: ``plan:die:ring_placement``. The case holds:
+       ``benches/study/wire_load.py`` runs 11-stage rings of the kit's
+       sg13g2_nand2_1 and sg13g2_nand2_2 (schematic netlists, typical corner)
+       as stand-ins of a single and a doubled drive. 4 fF per stage slows them
+       from 39.8 to 64.1 ps and from 33.7 to 46.1 ps, which moves the ratio
+       of the two by 0.850, a little more than the case's 0.875.
    * - S3
      - A row with only a maximum passes a large error or leakage that carries
        a sign: a ring 25 % faster than its Liberty gives -25 %, and ngspice

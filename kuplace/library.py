@@ -12,6 +12,8 @@ class CellEntry:
 CELLS = {
     "ku_fill_16": CellEntry("ku_fill_16", "filler", 16, "sg13g2_fill_8"),
     "ku_decap_16": CellEntry("ku_decap_16", "decap", 16, "sg13g2_decap_8"),
+    "ku_fill_3": CellEntry("ku_fill_3", "filler", 3, "sg13g2_fill_1"),
+    "ku_decap_32": CellEntry("ku_decap_32", "decap", 32, "sg13g2_decap_8"),
 }
 
 CORNERS = {

@@ -43,8 +43,40 @@ library (kuplace_slow_1p08V_125C) {
       voltage_name : VSS;
     }
   }
+  cell (ku_decap_32) {
+    area : 58.0608;
+    cell_footprint : "decap";
+    cell_leakage_power : 1376.35000;
+    dont_touch : true;
+    dont_use : true;
+    is_decap_cell : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
   cell (ku_fill_16) {
     area : 29.0304;
+    cell_footprint : "fill";
+    cell_leakage_power : 0.00000;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
+  cell (ku_fill_3) {
+    area : 5.4432;
     cell_footprint : "fill";
     cell_leakage_power : 0.00000;
     dont_touch : true;

@@ -22,7 +22,8 @@ def limit(name, bound):
 
 def run_with(deck, replacements, folder, vdd=1.2):
     """Run a bench deck with its cell instances swapped for ideal elements."""
-    lines = (ROOT / "benches" / deck).read_text().splitlines()
+    deck = ROOT / "benches" / deck
+    lines = deck.read_text().splitlines()
     out = [lines[0], f".param vdd={vdd}"]
     used = set()
     for line in lines[1:]:
@@ -33,66 +34,93 @@ def run_with(deck, replacements, folder, vdd=1.2):
         else:
             out.append(line)
     assert used == set(replacements), f"{deck} has no instance {set(replacements) - used}"
-    log = spice.run("\n".join(out) + "\n", folder, deck.removesuffix(".sp"))
+    log = spice.run("\n".join(out) + "\n", folder, deck.stem)
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.MULTILINE)}
 
 
-def decap_elements(cap_ku, current_ku, cap_kit, current_kit):
+def decap_elements(cap_16, current_16, cap_kit, current_kit, cap_32="200f", current_32="3n"):
     return {
-        "xku16": f"cku16 rail_ku16 0 {cap_ku}\niku16 rail_ku16 0 dc {current_ku}",
+        "xku16": f"cku16 rail_ku16 0 {cap_16}\niku16 rail_ku16 0 dc {current_16}",
+        "xku32": f"cku32 rail_ku32 0 {cap_32}\niku32 rail_ku32 0 dc {current_32}",
         "xkit8a": f"ckit8a rail_kit8 0 {cap_kit}\nikit8a rail_kit8 0 dc {current_kit}",
         "xkit8b": f"ckit8b rail_kit8 0 {cap_kit}\nikit8b rail_kit8 0 dc {current_kit}",
+    }
+
+
+def fill_elements(current_16="0", current_3="0"):
+    return {
+        "xku16": f"cku16 rail_ku16 0 2f\niku16 rail_ku16 0 dc {current_16}",
+        "xku3": f"cku3 rail_ku3 0 0.5f\niku3 rail_ku3 0 dc {current_3}",
+        "xkit8a": "ckit8a rail_kit16 0 1f",
+        "xkit8b": "ckit8b rail_kit16 0 1f",
+        "xkit1": "ckit1 rail_kit3 0 0.1f",
+        "xkit2": "ckit2 rail_kit3 0 0.2f",
     }
 
 
 # measuring method on ideal elements
 
 def test_decap_bench_on_ideal_capacitors(tmp_path):
-    values = run_with("decap_dc.sp", decap_elements("100f", "2n", "40f", "0.5n"), tmp_path)
+    values = run_with("decap_dc.sp", decap_elements("100f", "2n", "40f", "0.5n", "200f", "3n"), tmp_path)
     assert values["cap_16_ff"] == pytest.approx(100, rel=1e-3)
+    assert values["cap_32_ff"] == pytest.approx(200, rel=1e-3)
     assert values["cap_kit8_ff"] == pytest.approx(40, rel=1e-3)
     assert values["cap_ratio_16"] == pytest.approx(100 / 80, rel=1e-3)
+    assert values["cap_ratio_32"] == pytest.approx(200 / 160, rel=1e-3)
     assert values["leak_decap16_pa"] == pytest.approx(2000, rel=1e-3)
+    assert values["leak_decap32_pa"] == pytest.approx(3000, rel=1e-3)
     assert values["leak_kit8_pa"] == pytest.approx(500, rel=1e-3)
     assert values["leak_per_cap_ratio_16"] == pytest.approx((2000 / 100) / (500 / 40), rel=1e-3)
+    assert values["leak_per_cap_ratio_32"] == pytest.approx((3000 / 200) / (500 / 40), rel=1e-3)
 
 
 @pytest.mark.parametrize("sign_ku, sign_kit", [(1, 1), (-1, 1), (1, -1), (-1, -1)])
 def test_decap_leakage_past_limit_in_either_sense(tmp_path, sign_ku, sign_kit):
     bound = limit("decap16_leak", "max")
+    assert limit("decap32_leak", "max") == bound
     kit_per_ff = 0.5e-9 / 40e-15
-    current = (bound + 0.02) * kit_per_ff * 80e-15
-    values = run_with("decap_dc.sp", decap_elements("80f", sign_ku * current, "40f", sign_kit * 0.5e-9), tmp_path)
-    assert values["leak_per_cap_ratio_16"] == pytest.approx(bound + 0.02, rel=1e-3)
-    assert values["leak_per_cap_ratio_16"] > bound
+    current_16 = (bound + 0.02) * kit_per_ff * 80e-15
+    current_32 = (bound + 0.02) * kit_per_ff * 160e-15
+    elements = decap_elements("80f", sign_ku * current_16, "40f", sign_kit * 0.5e-9, "160f", sign_ku * current_32)
+    values = run_with("decap_dc.sp", elements, tmp_path)
+    for name in ("leak_per_cap_ratio_16", "leak_per_cap_ratio_32"):
+        assert values[name] == pytest.approx(bound + 0.02, rel=1e-3)
+        assert values[name] > bound
 
 
 def test_decap_capacitance_just_short_of_limit(tmp_path):
     bound = limit("decap16_cap", "min")
-    values = run_with("decap_dc.sp", decap_elements(f"{(bound - 0.01) * 80}f", "1n", "40f", "1n"), tmp_path)
-    assert values["cap_ratio_16"] == pytest.approx(bound - 0.01, rel=1e-3)
-    assert values["cap_ratio_16"] < bound
+    assert limit("decap32_cap", "min") == bound
+    elements = decap_elements(f"{(bound - 0.01) * 80}f", "1n", "40f", "1n", f"{(bound - 0.01) * 160}f", "1n")
+    values = run_with("decap_dc.sp", elements, tmp_path)
+    for name in ("cap_ratio_16", "cap_ratio_32"):
+        assert values[name] == pytest.approx(bound - 0.01, rel=1e-3)
+        assert values[name] < bound
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 @pytest.mark.parametrize("current_pa", [0.98, 1.02])
 def test_fill_leakage_is_a_magnitude(tmp_path, sign, current_pa):
     bound = limit("fill16_leak", "max")
-    elements = {
-        "xku16": f"cku16 rail_ku16 0 2f\niku16 rail_ku16 0 dc {sign * current_pa}p",
-        "xkit8a": "ckit8a rail_kit8 0 1f",
-        "xkit8b": "ckit8b rail_kit8 0 1f",
-    }
+    assert limit("fill3_leak", "max") == bound
+    elements = fill_elements(f"{sign * current_pa}p", f"{-sign * current_pa}p")
     values = run_with("fill_dc.sp", elements, tmp_path)
-    assert values["leak_16_pa"] == pytest.approx(current_pa, rel=1e-3)
-    assert (values["leak_16_pa"] > bound) == (current_pa > bound)
+    for name in ("leak_16_pa", "leak_3_pa"):
+        assert values[name] == pytest.approx(current_pa, rel=1e-3)
+        assert (values[name] > bound) == (current_pa > bound)
     assert values["cap_16_ff"] == pytest.approx(2, rel=1e-3)
-    assert values["cap_kit8_ff"] == pytest.approx(1, rel=1e-3)
+    assert values["cap_3_ff"] == pytest.approx(0.5, rel=1e-3)
+    assert values["cap_kit16_ff"] == pytest.approx(2, rel=1e-3)
+    assert values["cap_kit3_ff"] == pytest.approx(0.3, rel=1e-3)
 
 
-def test_bench_without_its_cell_fails(tmp_path):
-    with pytest.raises(AssertionError, match="no instance"):
-        run_with("fill_dc.sp", {"xku32": "cku32 rail 0 1f"}, tmp_path)
+def test_bench_missing_a_supply_fails(tmp_path):
+    elements = fill_elements()
+    elements["xku3"] = "* ku_fill_3 left out"
+    text = (ROOT / "benches" / "fill_dc.sp").read_text().replace("vku3 rail_ku3 0 dc {vdd} ac 1\n", "")
+    (tmp_path / "fill_dc.sp").write_text(text)
+    with pytest.raises(spice.SimulationError):
+        run_with(tmp_path / "fill_dc.sp", elements, tmp_path / "run")
 
 
 # the extracted cells against a hand calculation and against Liberty

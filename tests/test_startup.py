@@ -10,8 +10,9 @@ ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted" / "ku_decap_16.spice"
 
 
-def test_decap_gates_settle_from_every_start_state(tmp_path):
-    lines, failures = startup.check("ku_decap_16", EXTRACTED, tmp_path)
+@pytest.mark.parametrize("cell", ["ku_decap_16", "ku_decap_32"])
+def test_decap_gates_settle_from_every_start_state(tmp_path, cell):
+    lines, failures = startup.check(cell, ROOT / "build" / "extracted" / f"{cell}.spice", tmp_path)
     print("\n".join(lines))
     assert len(lines) == 4 * len(CORNERS)
     assert failures == []

@@ -7,13 +7,13 @@ CORNER = "typ_1p20V_25C"
 CELLS = ("sg13g2_nand2_1", "sg13g2_nand2_2")
 STAGES = 11
 WIRE_FF = 4
-STOP_NS = 20
+STOP_NS = 10
 STEP_PS = 1
 
-# the ring needs a few periods to settle from its start state, so the period
-# is taken over the rising crossings from FIRST_RISE on
-FIRST_RISE = 10
-PERIODS = 5
+# the ring settles within its first period; later rising crossings are used,
+# and the slowest ring here needs about 7 ns to reach the last of them
+FIRST_RISE = 4
+PERIODS = 2
 
 FOLDER = Path("build/study/wire_load")
 

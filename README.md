@@ -2,7 +2,7 @@
 
 kuplace is a generator and library of physical-only and spare standard cells for IHP SG13G2. Its cells sit in the kit's 3.78 um row beside sg13g2_stdcell and abut it in every flip. Each cell starts as a CDL netlist written for it, is drawn by a generated KLayout Python script, is characterised with ngspice on the netlist that the sign-off extraction writes, and ships with LEF, Liberty at two corners and Verilog.
 
-The library now holds two signed-off physical cells, ku_fill_16 and ku_decap_16. The other cells of the first release, the placer and router, the routed block and the test die are listed as open items in signoff/pending.
+The library now holds four physical cells, ku_fill_16, ku_fill_3, ku_decap_16 and ku_decap_32, which pass signoff's drc, abutment, lvs, pex, lef, original, liberty, logic and rebuilt checks and their specification rows. The other cells of the first release, the placer and router, the routed block and the test die are listed as open items in signoff/pending.
 
 ## Set-up
 
@@ -20,11 +20,13 @@ On a fresh machine, from the repository root:
 | cell | function | width | sites | nearest kit cells |
 |---|---|---|---|---|
 | ku_fill_16 | filler with the row's well and substrate ties | 7.68 um | 16 | two sg13g2_fill_8 |
+| ku_fill_3 | filler with the row's well and substrate ties | 1.44 um | 3 | sg13g2_fill_1 with sg13g2_fill_2 |
 | ku_decap_16 | decoupling capacitor, no gate on a rail | 7.68 um | 16 | two sg13g2_decap_8 (6.72 um) |
+| ku_decap_32 | decoupling capacitor, no gate on a rail | 15.36 um | 32 | four sg13g2_decap_8 (13.44 um) |
 
 Every cell has VDD and VSS on its Metal1 rails, at VSS y = -0.22 to 0.22 um and VDD y = 3.56 to 4.00 um. The row template, read from the kit's own cells by `python -m kuplace.template --read`, is kept in kuplace/template_sg13g2.py. The rule values come from the kit's KLayout deck through rules/read_deck.py, which writes rules/sg13g2.py.
 
-ku_decap_16 holds a PMOS capacitor (W 1.24 um, L 6.27 um) whose gate is the low node X and an NMOS capacitor (W 0.42 um, L 5.76 um) whose gate is the high node Y. MP1 pulls Y up when X is low, MN1 pulls X down when Y is high, and the diode-connected MN2 clamps X near VSS from any start state, so the pair comes up with both capacitors in inversion. The NMOS capacitor is kept narrow because its gate leaks about six times more current per fF than the PMOS one. The start-up is simulated at both corners from all four start states of X and Y by tests/test_startup.py.
+ku_decap_16 holds a PMOS capacitor (W 1.24 um, L 6.27 um) whose gate is the low node X and an NMOS capacitor (W 0.42 um, L 5.76 um) whose gate is the high node Y. MP1 pulls Y up when X is low, MN1 pulls X down when Y is high, and the diode-connected MN2 clamps X near VSS from any start state, so the pair comes up with both capacitors in inversion. ku_decap_32 is the same circuit with capacitors of L 13.95 um and 13.44 um. The NMOS capacitor is kept narrow because its gate leaks about six times more current per fF than the PMOS one. The start-up of both decaps is simulated at both corners from all four start states of X and Y by tests/test_startup.py, and the same test shows that the pair without MN2 stays in its wrong state from X high and Y low.
 
 The kit ships no sg13g2_nand2_4. Wherever the project's drive 4 ring NAND is compared with the kit, sg13g2_nand2_2 stands in for it, stage for stage.
 
