@@ -10,6 +10,7 @@ from kuplace import spice
 from kuplace import template_sg13g2 as template
 from kuplace.library import CELLS, CORNERS
 from kuplace.netlist import NetlistError, read as read_cdl
+from kuplace.views import write_view
 
 SUPPLY_FIGURE = "supply_current"
 
@@ -93,21 +94,15 @@ def main(argv=None):
 
     cdl = args.cdl or f"cells/{args.cell}.cdl"
     gds = args.gds or f"build/gds/{args.cell}.gds"
-    out = Path(args.out)
-    folder = out.parent / f"{args.cell}.run"
-    try:
+    folder = Path(args.out).parent / f"{args.cell}.run"
+
+    def produce():
         if not Path(args.netlist).is_file():
             raise CharacteriseError(f"{args.netlist}: no extracted netlist")
         record = characterise(args.corner, args.cell, args.netlist, cdl, gds, folder)
-    except (CharacteriseError, NetlistError, spice.SimulationError) as error:
-        out.unlink(missing_ok=True)
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    out.parent.mkdir(parents=True, exist_ok=True)
-    temporary = out.with_suffix(".json.tmp")
-    temporary.write_text(json.dumps(record, indent=2, sort_keys=True) + "\n")
-    temporary.replace(out)
-    return 0
+        return json.dumps(record, indent=2, sort_keys=True) + "\n"
+
+    return write_view(args.out, produce, (CharacteriseError, NetlistError, spice.SimulationError))
 
 
 if __name__ == "__main__":

@@ -1,11 +1,10 @@
 import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
 from kuplace.netlist import SUPPLIES, NetlistError, read
-from kuplace.views.liberty import publish
+from kuplace.views import write_view
 
 SITE = "CoreSite"
 SITE_WIDTH_NM = 480
@@ -289,13 +288,7 @@ def main(argv=None):
     parser.add_argument("--cell", help="subcircuit to take when the CDL holds more than one")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
-    try:
-        publish(arguments.out, build(arguments.gds, arguments.cdl, arguments.cell))
-    except (LefError, NetlistError, OSError) as error:
-        Path(arguments.out).unlink(missing_ok=True)
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return write_view(arguments.out, lambda: build(arguments.gds, arguments.cdl, arguments.cell), (LefError, NetlistError))
 
 
 if __name__ == "__main__":

@@ -1,14 +1,13 @@
 import argparse
 import json
 import math
-import os
 import re
 import sys
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from kuplace.library import CELLS, CORNERS
+from kuplace.views import write_view
 
 SITE_WIDTH_UM = 0.48
 ROW_HEIGHT_UM = 3.78
@@ -21,19 +20,6 @@ NAME = re.compile(r"[A-Za-z_]\w*$")
 
 class LibertyError(Exception):
     pass
-
-
-def publish(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
 
 
 def number(value):
@@ -296,13 +282,7 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("json", nargs="*")
     arguments = parser.parse_args(argv)
-    try:
-        publish(arguments.out, build(arguments.corner, arguments.json))
-    except (LibertyError, OSError) as error:
-        Path(arguments.out).unlink(missing_ok=True)
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return write_view(arguments.out, lambda: build(arguments.corner, arguments.json), (LibertyError,))
 
 
 if __name__ == "__main__":

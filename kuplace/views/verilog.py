@@ -1,10 +1,10 @@
 import argparse
 import re
 import sys
-from pathlib import Path
 
 from kuplace.netlist import NetlistError, read
-from kuplace.views.liberty import LibertyError, parse, publish
+from kuplace.views import write_view
+from kuplace.views.liberty import LibertyError, parse
 
 SEQUENTIAL = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
 DESCRIPTIONS = {
@@ -212,13 +212,8 @@ def main(argv=None):
     parser.add_argument("--cell", required=True)
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
-    try:
-        publish(arguments.out, build(arguments.lib, arguments.cdl, arguments.cell))
-    except (VerilogError, LibertyError, NetlistError, OSError) as error:
-        Path(arguments.out).unlink(missing_ok=True)
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return write_view(arguments.out, lambda: build(arguments.lib, arguments.cdl, arguments.cell),
+                      (VerilogError, LibertyError, NetlistError))
 
 
 if __name__ == "__main__":
