@@ -1,14 +1,14 @@
 Design review
 =============
 
-The plan was reviewed once before design work began (findings R1 to R10), and a
-second reading of the plan and the specification raised three more cases (S1 to
-S3). Each finding is kept here with the case that fails, its severity, the fix
-and the test or run that covers it. The three later cases were found by reading
-alone. S2 was checked with a short ring simulation and S3 with the benches'
-tests. S1 concerns which structures the die holds, so no simulation bears on
-it. Where that test is not built yet, the row
-names the open item in signoff/pending that holds it.
+The first design review of the plan raised findings R1 to R10 before design
+work began, and a second reading of the plan and the specification raised three
+more cases (S1 to S3). Each finding is kept here with the case that fails, its
+severity, the fix and the test or run that covers it. Where that test is not
+built yet, the row names the open item in signoff/pending that holds it. The
+three later cases were found by reading alone. S2 was checked with a short ring
+simulation and S3 with the benches' tests. S1 concerns which structures the die
+holds, so no simulation bears on it.
 
 .. list-table::
    :header-rows: 1

@@ -191,8 +191,8 @@ def test_liberty_content(library, tmp_path):
     assert again.read_bytes() == library.read_bytes()
 
 
-@pytest.mark.skipif(shutil.which("sta") is None or shutil.which("yosys") is None, reason="no sta or yosys")
 def test_liberty_read_cleanly(library, tmp_path):
+    assert shutil.which("sta") and shutil.which("yosys"), "OpenSTA and Yosys must be on PATH"
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {library}\n")
     result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
@@ -234,8 +234,8 @@ def test_verilog_filler(library, tmp_path):
     assert "\tspecify\n\tendspecify\n" in text
 
 
-@pytest.mark.skipif(not KIT.exists(), reason="no kit")
 def test_verilog_from_kit(tmp_path):
+    assert KIT.is_dir(), f"{KIT}: kit not found"
     lib = KIT / "lib" / f"sg13g2_stdcell_{CORNER}.lib"
     cdl = KIT / "cdl" / "sg13g2_stdcell.cdl"
     out = tmp_path / "cell.v"

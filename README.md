@@ -11,7 +11,7 @@ On a fresh machine, from the repository root:
     make          # builds every cell and view under build/ and refreshes the committed views
     make check    # runs the tests and `signoff run signoff/kuplace.toml`
 
-`make` creates a Python 3.11 virtual environment in .venv and installs the packages that pyproject.toml names. Every package was served from PyPI, so nothing is replaced. The flow needs these tools on PATH, as the machine provides them: ngspice, Magic, Netgen, KLayout, Yosys, OpenSTA (`sta`) and `signoff`, with the kit under `$PDK_ROOT/ihp-sg13g2` (default /opt/pdk).
+`make` creates a Python 3.11 virtual environment in .venv and installs the packages that pyproject.toml names, which are the ones the code imports now: klayout, and pytest for the tests. Both were served from PyPI, so nothing is replaced. OR-Tools, python-sat, z3-solver and NumPy join the list with the placer, router and enumeration test that import them. The flow needs these tools on PATH, as the machine provides them: ngspice, Magic, Netgen, KLayout, Yosys, OpenSTA (`sta`) and `signoff`, with the kit under `$PDK_ROOT/ihp-sg13g2` (default /opt/pdk).
 
 `signoff` is the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items listed in signoff/pending, each with its reason, and no release is cut while that list holds a row.
 
