@@ -37,13 +37,16 @@ The decap and fill cells have no logic, so the DC benches benches/decap_dc.sp an
 | figure | typ_1p20V_25C | slow_1p08V_125C | limit |
 |---|---|---|---|
 | decap_dc.cap_ratio_16 (ku_decap_16 over two sg13g2_decap_8) | 1.818 | 1.818 | at least 1.0 |
+| decap_dc.cap_ratio_32 (ku_decap_32 over four sg13g2_decap_8) | 2.031 | 2.030 | at least 1.0 |
 | decap_dc.leak_per_cap_ratio_16 | 0.827 | 0.860 | at most 1.1 |
-| ku_decap_16 capacitance | 129.9 fF | 124.0 fF | |
-| ku_decap_16 leakage | 1.97 nA | 0.57 nA | |
-| fill_dc.leak_16_pa | 0 pA | 0 pA | at most 1 pA |
-| fill_dc.cap_16_ff | 0.50 fF | 0.50 fF | reported |
+| decap_dc.leak_per_cap_ratio_32 | 0.828 | 0.867 | at most 1.1 |
+| ku_decap_16 capacitance and leakage | 129.9 fF, 1.97 nA | 124.0 fF, 0.57 nA | |
+| ku_decap_32 capacitance and leakage | 290.0 fF, 4.40 nA | 276.8 fF, 1.27 nA | |
+| sg13g2_decap_8 capacitance and leakage | 35.7 fF, 0.65 nA | 34.1 fF, 0.18 nA | |
+| fill_dc.leak_16_pa and leak_3_pa | 0 pA | 0 pA | at most 1 pA |
+| fill_dc.cap_16_ff and cap_3_ff | 0.50 fF, 0.12 fF | 0.50 fF, 0.12 fF | reported |
 
-These values were printed by `signoff run signoff/kuplace.toml` on the build of this commit. The fill cell's supply current is zero because Magic extracts no device from it; the junction between NWell and substrate is not part of the extracted netlist of either the project's or the kit's filler.
+These values were printed by `signoff run signoff/kuplace.toml` within a run of .ci/run on a clean clone of commit d7e2371 (doc/budget.md describes that run). The fillers' supply current is zero because Magic extracts no device from them. The junction between NWell and substrate is not part of the extracted netlist of either the project's or the kit's fillers, so it is not counted in this figure.
 
 ## Repository
 
