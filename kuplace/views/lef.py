@@ -3,24 +3,26 @@ import sys
 
 import klayout.db as db
 
+from kuplace import template_sg13g2 as template
 from kuplace.netlist import SUPPLIES, NetlistError, read
 from kuplace.views import write_view
 
 SITE = "CoreSite"
-SITE_WIDTH_NM = 480
-ROW_HEIGHT_NM = 3780
+SITE_WIDTH_NM = round(template.SITE_WIDTH * 1000)
+ROW_HEIGHT_NM = round(template.ROW_HEIGHT * 1000)
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-BOUNDARY = (189, 4)
+LAYERS = template.LAYERS
+ACTIV = LAYERS["Activ"]
+GATPOLY = LAYERS["GatPoly"]
+CONT = LAYERS["Cont"]
+BOUNDARY = LAYERS["prBoundary"]
 
 # metal name: drawing, pin and text layers, from the bottom up
 METALS = {
-    "Metal1": ((8, 0), (8, 2), (8, 25)),
-    "Metal2": ((10, 0), (10, 2), (10, 25)),
+    "Metal1": (LAYERS["Metal1"], LAYERS["Metal1.pin"], LAYERS["Metal1.text"]),
+    "Metal2": (LAYERS["Metal2"], (LAYERS["Metal2"][0], 2), (LAYERS["Metal2"][0], 25)),
 }
-VIAS = {"Via1": ((19, 0), "Metal1", "Metal2")}
+VIAS = {"Via1": (LAYERS["Via1"], "Metal1", "Metal2")}
 LAYER_ORDER = ("Metal1", "Via1", "Metal2")
 
 USES = {"VDD": "POWER", "VSS": "GROUND"}
