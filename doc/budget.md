@@ -2,7 +2,7 @@
 
 CI must end within 60 minutes on a machine of two cores. .ci/run prints the time of every step as `ci: STEP took N s`, and `make check` prints the times of the tests and of the sign-off run, so each CI log holds its own figures.
 
-The times below come from one run of .ci/run on a clean clone of commit f55f20d, made on 2026-12-19 on an 8-core machine of the kind that runs CI, with the run pinned to two cores by `taskset -c 0,1` and HOME set to an empty folder. The lock check had no shared lock beside the clone and reported N/A; in CI the shared folder lies beside the clone. The run built four cells (ku_fill_16, ku_fill_3, ku_decap_16, ku_decap_32) and ended SIGNOFF OPEN.
+The times below come from one run of .ci/run on a clean clone of commit f55f20d, made on 2026-12-19 on an 8-core machine of the kind that runs CI, with the run pinned to two cores by `taskset -c 0,1` and HOME set to an empty folder. The lock check reported N/A there, because no shared lock lay beside the clone. In CI the shared folder lies beside it. The run built four cells (ku_fill_16, ku_fill_3, ku_decap_16, ku_decap_32) and ended SIGNOFF OPEN.
 
 | step | what it runs | measured | planned |
 |---|---|---|---|
