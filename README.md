@@ -2,7 +2,7 @@
 
 kuplace is a generator and library of physical-only and spare standard cells for IHP SG13G2. Its cells sit in the kit's 3.78 um row beside sg13g2_stdcell and abut it in every flip. Each cell starts as a CDL netlist written for it, is drawn by a generated KLayout Python script, is characterised with ngspice on the netlist that the sign-off extraction writes, and ships with LEF, Liberty at two corners and Verilog.
 
-The library now holds four physical cells, ku_fill_16, ku_fill_3, ku_decap_16 and ku_decap_32, which pass signoff's drc, abutment, lvs, pex, lef, original, liberty, logic and rebuilt checks and their specification rows. The other cells of the first release, the placer and router, the routed block and the test die are listed as open items in signoff/pending.
+The library now holds four physical cells, ku_fill_16, ku_fill_3, ku_decap_16 and ku_decap_32, which pass signoff's drc, abutment, lvs, pex, lef, liberty, logic and rebuilt checks and their specification rows. signoff's original check compares the two decaps with every kit cell and leaves out the fillers, which hold no device. The other cells of the first release, the placer and router, the routed block and the test die are listed as open items in signoff/pending.
 
 ## Set-up
 
