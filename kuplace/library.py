@@ -1,4 +1,8 @@
+import tomllib
 from dataclasses import dataclass
+from pathlib import Path
+
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "kuplace.limits.toml"
 
 
 @dataclass(frozen=True)
@@ -6,17 +10,28 @@ class CellEntry:
     name: str
     role: str
     sites: int | None
-    kit_reference: str
 
 
 CELLS = {
-    "ku_fill_16": CellEntry("ku_fill_16", "filler", 16, "sg13g2_fill_8"),
-    "ku_decap_16": CellEntry("ku_decap_16", "decap", 16, "sg13g2_decap_8"),
-    "ku_fill_3": CellEntry("ku_fill_3", "filler", 3, "sg13g2_fill_1"),
-    "ku_decap_32": CellEntry("ku_decap_32", "decap", 32, "sg13g2_decap_8"),
+    "ku_fill_16": CellEntry("ku_fill_16", "filler", 16),
+    "ku_decap_16": CellEntry("ku_decap_16", "decap", 16),
+    "ku_fill_3": CellEntry("ku_fill_3", "filler", 3),
+    "ku_decap_32": CellEntry("ku_decap_32", "decap", 32),
 }
 
-CORNERS = {
-    "typ_1p20V_25C": {"process": "tt", "vdd": 1.2, "temp": 25.0, "res": "typ", "cap": "typ"},
-    "slow_1p08V_125C": {"process": "ss", "vdd": 1.08, "temp": 125.0, "res": "wcs", "cap": "wcs"},
-}
+
+def read_corners(path=LIMITS):
+    """Corners as the locked limits file states them; res and cap default to typical."""
+    corners = {}
+    for corner in tomllib.loads(Path(path).read_text())["corner"]:
+        corners[corner["name"]] = {
+            "process": corner["process"],
+            "vdd": float(corner["vdd"]),
+            "temp": float(corner["temp"]),
+            "res": corner.get("res", "typ"),
+            "cap": corner.get("cap", "typ"),
+        }
+    return corners
+
+
+CORNERS = read_corners()

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from kuplace import template_sg13g2 as template
 from kuplace.library import CELLS
-from kuplace.rules import load_table
+from kuplace.rules import Rules
 
 GRID = 0.005
 
@@ -36,14 +36,6 @@ class Drawing:
 
     def label(self, layer, text, x, y):
         self.labels.append((layer, text, round(x, 3), round(y, 3)))
-
-
-class Rules:
-    def __init__(self, table):
-        self.table = table
-
-    def __getitem__(self, name):
-        return self.table.RULES[name]["value"]
 
 
 def row_frame(drawing, rules):
@@ -258,7 +250,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
 
-    rules = Rules(load_table())
+    rules = Rules()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name in args.cells:

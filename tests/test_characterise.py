@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from kuplace import physical, spice
-from kuplace.rules import load_table
+from kuplace.rules import Rules
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -68,14 +68,14 @@ def test_leakage_is_the_magnitude_times_vdd(tmp_path):
 
 
 def test_decap_too_narrow_for_its_circuit_fails():
-    rules = physical.Rules(load_table())
+    rules = Rules()
     physical.decap("ku_decap_6", 6, rules)
     with pytest.raises(ValueError, match="empty"):
         physical.decap("ku_decap_2", 2, rules)
 
 
 def test_fill_contacts_stay_inside_the_cell():
-    rules = physical.Rules(load_table())
+    rules = Rules()
     for sites in (1, 3, 16):
         drawing = physical.fill(f"ku_fill_{sites}", sites, rules)
         contacts = [rect for rect in drawing.rects if rect[0] == "Cont"]

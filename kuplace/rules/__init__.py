@@ -17,9 +17,14 @@ def load_table(path=TABLE):
     return module
 
 
-def value(name, table=None):
-    table = table or load_table()
-    try:
-        return table.RULES[name]["value"]
-    except KeyError:
-        raise RuleError(f"{TABLE}: no rule {name}") from None
+class Rules:
+    """Rule values by the deck's names, such as rules["M1.b"]."""
+
+    def __init__(self, table=None):
+        self.table = table or load_table()
+
+    def __getitem__(self, name):
+        try:
+            return self.table.RULES[name]["value"]
+        except KeyError:
+            raise RuleError(f"{TABLE}: no rule {name}") from None
