@@ -138,7 +138,8 @@ holds, so no simulation bears on it.
        sg13g2_nand2_1 and sg13g2_nand2_2 (schematic netlists, typical corner)
        as stand-ins of a single and a doubled drive. 4 fF per stage slows them
        from 39.8 to 64.1 ps and from 33.7 to 46.1 ps, which moves the ratio
-       of the two by 0.850, a little more than the case's 0.875.
+       of the two by 0.850, a little more than the case's 0.875 (run of
+       ``python benches/study/wire_load.py`` on 2026-12-19).
    * - S3
      - A row with only a maximum passes a large error or leakage that carries
        a sign: a ring 25 % faster than its Liberty gives -25 %, and ngspice
