@@ -26,7 +26,7 @@ On a fresh machine, from the repository root:
 
 Every cell has VDD and VSS on its Metal1 rails, at VSS y = -0.22 to 0.22 um and VDD y = 3.56 to 4.00 um. The row template, read from the kit's own cells by `python -m kuplace.template --read`, is kept in kuplace/template_sg13g2.py. The rule values come from the kit's KLayout deck through rules/read_deck.py, which writes rules/sg13g2.py.
 
-ku_decap_16 holds a PMOS capacitor (W 1.24 um, L 6.27 um) whose gate is the low node X and an NMOS capacitor (W 0.42 um, L 5.76 um) whose gate is the high node Y. MP1 pulls Y up when X is low, MN1 pulls X down when Y is high, and the diode-connected MN2 clamps X near VSS from any start state, so the pair comes up with both capacitors in inversion. ku_decap_32 is the same circuit with capacitors of L 13.95 um and 13.44 um. The NMOS capacitor is kept narrow because its gate leaks about six times more current per fF than the PMOS one: one ngspice run of a 1 um by 1 um device of each type at tt, 1.2 V and 27 C, made while the cell was designed and not kept in the repository, gave 40 pA/fF for the NMOS and 6.5 pA/fF for the PMOS. The start-up of both decaps is simulated at both corners from all four start states of X and Y by tests/test_startup.py, and the same test shows that the pair without MN2 stays in its wrong state from X high and Y low.
+ku_decap_16 holds a PMOS capacitor (W 1.24 um, L 6.27 um) whose gate is the low node X and an NMOS capacitor (W 0.42 um, L 5.76 um) whose gate is the high node Y. MP1 pulls Y up when X is low, MN1 pulls X down when Y is high, and the diode-connected MN2 clamps X near VSS from any start state, so the pair comes up with both capacitors in inversion. ku_decap_32 is the same circuit with capacitors of L 13.95 um and 13.44 um. The NMOS capacitor is kept narrow because its gate leaks about six times more current per fF than the PMOS one. One ngspice run of a 1 um by 1 um device of each type at tt, 1.2 V and 27 C, made while the cell was designed and not kept in the repository, gave 40 pA/fF for the NMOS and 6.5 pA/fF for the PMOS. The start-up of both decaps is simulated at both corners from all four start states of X and Y by tests/test_startup.py, and the same test shows that the pair without MN2 stays in its wrong state from X high and Y low.
 
 The kit ships no sg13g2_nand2_4. Wherever the project's drive 4 ring NAND is compared with the kit, sg13g2_nand2_2 stands in for it, stage for stage.
 
