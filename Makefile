@@ -9,6 +9,7 @@ CELLS := ku_fill_16 ku_fill_3 ku_decap_16 ku_decap_32
 PHYSICAL := $(CELLS)
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 CONFIG := signoff/kuplace.toml
+PENDING := signoff/pending
 
 BUILT_LAYOUT := $(CELLS:%=build/layout/%.py)
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -18,11 +19,11 @@ CHARACTERISED := $(foreach corner,$(CORNERS),$(CELLS:%=build/characterise/$(corn
 BUILT_LIB := $(CORNERS:%=build/lib/kuplace_%.lib)
 BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all build refresh check test signoff venv clean
+.PHONY: all build refresh check pending test signoff venv clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: build refresh
+all: build
 
 build: $(GDS) $(BUILT_LEF) $(BUILT_LIB) $(BUILT_VERILOG)
 
@@ -69,7 +70,7 @@ $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 build/verilog/%.v: build/lib/kuplace_typ_1p20V_25C.lib cells/%.cdl kuplace/views/verilog.py | $(VENV)/.done
 	$(PY) -m kuplace.views.verilog --lib $< --cdl cells/$*.cdl --cell $* --out $@
 
-# committed views follow the build
+# committed views, refreshed only on request so that the rebuilt check compares two sources
 refresh: build
 	@for cell in $(CELLS); do \
 	  cp build/layout/$$cell.py layout/$$cell.py; \
@@ -85,8 +86,13 @@ test: build
 signoff: build
 	signoff run $(CONFIG)
 
-check: build
-	@echo "open items (signoff/pending):" && grep -v '^#' signoff/pending | grep -v '^$$'
+# an empty list is the release condition, so it must not stop the check
+pending:
+	@test -r $(PENDING) || { echo "$(PENDING): cannot read the open items"; exit 1; }
+	@echo "open items ($(PENDING)):"
+	@grep -v -e '^#' -e '^[[:space:]]*$$' $(PENDING) || echo "  none, the list is empty"
+
+check: build pending
 	@begin=$$SECONDS; $(PY) -m pytest -q && echo "check: tests took $$((SECONDS - begin)) s"
 	@begin=$$SECONDS; signoff run $(CONFIG) && echo "check: signoff run took $$((SECONDS - begin)) s"
 
