@@ -14,6 +14,22 @@ FIGURE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})\s*$")
 # a longer log means the deck is looping or the model set is wrong
 LOG_LIMIT = 20000
 
+# ngspice may print these, fall back to a transient for the operating point and
+# still exit 0 with values; a failed stepping counts even when a later method
+# converges
+NONCONVERGENCE = [
+    re.compile(r"\bsingular\b", re.IGNORECASE),
+    re.compile(r"\bstepping failed\b", re.IGNORECASE),
+    re.compile(r"\btimestep too small\b", re.IGNORECASE),
+    re.compile(r"\b(?:op|solution) failed\b", re.IGNORECASE),
+    re.compile(r"\bno convergence\b", re.IGNORECASE),
+    re.compile(r"\bnon-convergence\b", re.IGNORECASE),
+    re.compile(r"\bwithout convergence\b", re.IGNORECASE),
+    re.compile(r"\bconvergence problems\b", re.IGNORECASE),
+    re.compile(r"\biteration limit reached\b", re.IGNORECASE),
+    re.compile(r"\bsimulation\(s\) aborted\b", re.IGNORECASE),
+]
+
 
 class SimulationError(Exception):
     pass
@@ -70,6 +86,13 @@ def run(deck, folder, name="run"):
     )
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
+
+    # the warnings that name the cause go to stderr, the closing summary such
+    # as "DC solution failed" to stdout, so stderr is searched first
+    lines = result.stderr.splitlines() + result.stdout.splitlines()
+    unconverged = [line for line in lines if any(pattern.search(line) for pattern in NONCONVERGENCE)]
+    if unconverged:
+        raise SimulationError(f"{deck_path}: {unconverged[0].strip()}")
     if result.returncode != 0:
         raise SimulationError(f"{deck_path}: ngspice exited with {result.returncode}; see {name}.log")
     errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]

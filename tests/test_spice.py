@@ -1,0 +1,39 @@
+from pathlib import Path
+
+import pytest
+
+from kuplace import spice
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.mark.parametrize("case, line", [
+    ("singular_matrix", "Warning: singular matrix:  check node floating"),
+    ("parallel_sources", "Warning: singular matrix:  check node vfirst#branch"),
+    ("gmin_stepping", "Warning: Dynamic gmin stepping failed"),
+    ("timestep_too_small", "doAnalyses: TRAN:  Timestep too small"),
+])
+def test_unconverged_deck_fails_with_its_line(tmp_path, case, line):
+    with pytest.raises(spice.SimulationError) as caught:
+        spice.run((CASES / f"{case}.sp").read_text(), tmp_path, case)
+    message = str(caught.value)
+    assert message.startswith(f"{tmp_path / case}.sp: ")
+    assert line in message
+
+
+def test_converged_divider_passes(tmp_path):
+    log = spice.run((CASES / "resistive_divider.sp").read_text(), tmp_path, "resistive_divider")
+    assert spice.figures(log, ["divider_out"]) == {"divider_out": pytest.approx(0.9, rel=1e-6)}
+
+
+@pytest.mark.parametrize("line", [
+    "Note: Starting dynamic gmin stepping",
+    "Dynamic gmin stepping completed",
+    "True gmin stepping completed",
+    "Source stepping completed",
+    "Reducing trtol to 1 for xspice 'A' devices",
+    "Note: No compatibility mode selected!",
+    "Note: Simulation executed from .control section",
+])
+def test_routine_notes_are_not_taken_for_failures(line):
+    assert not any(pattern.search(line) for pattern in spice.NONCONVERGENCE)
