@@ -61,8 +61,12 @@ holds, so no simulation bears on it.
        the Ant.b ratio and the protected arm is several times longer. The
        pair's nets are kept out of antenna repair.
      - The LEF writer puts ANTENNAGATEAREA on inputs and ANTENNADIFFAREA on
-       outputs and diode pins, tested by ``tests/test_views.py`` against the
-       kit's own LEF figures. The die is open: ``plan:die:antenna_pair``.
+       outputs and diode pins. ``test_lef_matches_kit`` in
+       ``tests/test_views.py`` writes the LEF of seven kit cells from their
+       GDS and CDL (sg13g2_inv_1, sg13g2_inv_8, sg13g2_nand2_1, sg13g2_nor2_1,
+       sg13g2_buf_1, sg13g2_tiehi and the diode pin of sg13g2_antennanp) and
+       compares each pin's figures with the kit's LEF. The die is open:
+       ``plan:die:antenna_pair``.
    * - R5
      - 7 by 7 grids at two corners and unbudgeted fault replays bring CI to
        about 69 minutes against 60.

@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -20,6 +21,23 @@ BAD_CDL = {
     "unknown_model.cdl": ("unknown_model.cdl:3:", "unknown device model 'nokit_nmos'"),
     "missing_pin.cdl": ("missing_pin.cdl:2:", "PININFO pin A is not on the .SUBCKT"),
     "nonpositive_size.cdl": ("nonpositive_size.cdl:3:", "l=0, which must be positive"),
+}
+
+KIT_CELLS = ["sg13g2_antennanp", "sg13g2_buf_1", "sg13g2_inv_1", "sg13g2_inv_8",
+             "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_tiehi"]
+KIT_LEF_FOLDER = ROOT / "build" / "tests" / "kit_lef"
+
+# half the last digit the writer prints
+ANTENNA_TOLERANCE = 0.00005
+
+LEF_STATEMENTS = {
+    "CLASS": re.compile(r"CLASS ([A-Z ]+) ;"),
+    "SIZE": re.compile(r"SIZE ([\d.]+) BY ([\d.]+) ;"),
+    "PIN": re.compile(r"PIN (\S+)"),
+    "USE": re.compile(r"USE (\w+) ;"),
+    "DIRECTION": re.compile(r"DIRECTION (\w+) ;"),
+    "ANTENNAGATEAREA": re.compile(r"ANTENNAGATEAREA ([\d.]+) LAYER (\w+) ;"),
+    "ANTENNADIFFAREA": re.compile(r"ANTENNADIFFAREA ([\d.]+) LAYER (\w+) ;"),
 }
 
 
@@ -43,6 +61,41 @@ def draw(path, boxes, labels, width=960):
 
 def block(text, start, end):
     return text[text.index(start):text.index(end, text.index(start))]
+
+
+def lef_macro(path, name):
+    lines = [" ".join(line.split()) for line in Path(path).read_text().splitlines()]
+    assert lines.count(f"MACRO {name}") == 1, f"{path}: no single MACRO {name}"
+    assert lines.count(f"END {name}") == 1, f"{path}: no single END {name}"
+    start = lines.index(f"MACRO {name}")
+
+    macro = {"pins": {}}
+    pin = None
+    for line in lines[start + 1:lines.index(f"END {name}", start)]:
+        keyword = line.split(" ")[0]
+        if keyword not in LEF_STATEMENTS:
+            continue
+        match = LEF_STATEMENTS[keyword].fullmatch(line)
+        assert match, f"{path}: MACRO {name}: cannot read '{line}'"
+        if keyword == "PIN":
+            pin = macro["pins"].setdefault(match[1], {"figures": {}})
+        elif keyword == "CLASS":
+            macro["CLASS"] = match[1]
+        elif keyword == "SIZE":
+            macro["SIZE"] = (float(match[1]), float(match[2]))
+        else:
+            assert pin is not None, f"{path}: MACRO {name}: '{line}' is outside any PIN"
+            if keyword.startswith("ANTENNA"):
+                pin["figures"][keyword, match[2]] = float(match[1])
+            else:
+                pin[keyword] = match[1]
+
+    assert "CLASS" in macro and "SIZE" in macro, f"{path}: MACRO {name} has no CLASS or SIZE"
+    return macro
+
+
+def signal_pins(macro):
+    return sorted(pin for pin, fields in macro["pins"].items() if fields.get("USE") not in ("POWER", "GROUND"))
 
 
 # netlist
@@ -135,6 +188,40 @@ def test_lef_antenna(tmp_path):
     pin_y = block(text, "PIN Y", "END Y")
     assert "DIRECTION INPUT" in pin_a and "ANTENNAGATEAREA 0.2418 LAYER Metal1 ;" in pin_a
     assert "DIRECTION OUTPUT" in pin_y and "ANTENNADIFFAREA 0.0750 LAYER Metal1 ;" in pin_y
+
+
+@pytest.fixture(scope="module")
+def kit_layout():
+    gds = KIT / "gds" / "sg13g2_stdcell.gds"
+    assert gds.is_file(), f"{gds}: kit GDS not found"
+    layout = db.Layout()
+    layout.read(str(gds))
+    return layout
+
+
+@pytest.mark.parametrize("name", KIT_CELLS)
+def test_lef_matches_kit(kit_layout, name):
+    assert kit_layout.has_cell(name), f"{name} is not in the kit GDS"
+    KIT_LEF_FOLDER.mkdir(parents=True, exist_ok=True)
+    gds = KIT_LEF_FOLDER / f"{name}.gds"
+    lef = KIT_LEF_FOLDER / f"{name}.lef"
+    options = db.SaveLayoutOptions()
+    options.select_cell(kit_layout.cell(name).cell_index())
+    kit_layout.write(str(gds), options)
+    result = run("kuplace.views.lef", "--gds", gds, "--cdl", KIT / "cdl" / "sg13g2_stdcell.cdl",
+                 "--cell", name, "--out", lef)
+    assert result.returncode == 0, result.stderr
+
+    kit = lef_macro(KIT / "lef" / "sg13g2_stdcell.lef", name)
+    written = lef_macro(lef, name)
+    assert (written["CLASS"], written["SIZE"]) == (kit["CLASS"], kit["SIZE"])
+    signals = signal_pins(kit)
+    assert signals, f"kit MACRO {name} has no signal pin"
+    assert signal_pins(written) == signals
+    for pin in signals:
+        assert written["pins"][pin]["DIRECTION"] == kit["pins"][pin]["DIRECTION"], pin
+        assert written["pins"][pin]["figures"] == pytest.approx(kit["pins"][pin]["figures"],
+                                                                abs=ANTENNA_TOLERANCE), pin
 
 
 @pytest.mark.parametrize("case, message", [
