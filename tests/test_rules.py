@@ -59,6 +59,18 @@ def test_committed_table_matches_kit(out_dir):
     assert (out_dir / "sg13g2.py").read_bytes() == TABLE.read_bytes()
 
 
+def test_value_the_deck_checks_is_kept(out_dir):
+    result = read_deck(out_dir / "sg13g2.py")
+    assert result.returncode == 0, result.stderr
+    rules = runpy.run_path(str(out_dir / "sg13g2.py"))["RULES"]
+    values = json.loads((DECK / VALUES).read_text(encoding="utf-8"))["drc_rules"]
+
+    for name, key, checked in [("AFil.b", "AFil_b", 0.42), ("GFil.j", "GFil_j", 0.18)]:
+        assert values[key] != checked
+        assert rules[name]["value"] == checked
+        assert f"warning: {name}: deck checks {checked:g}, {key} in {VALUES} is {values[key]:g}" in result.stderr
+
+
 def test_spot_values():
     table = runpy.run_path(str(TABLE))
     rules, not_modelled = table["RULES"], table["NOT_MODELLED"]
