@@ -8,10 +8,12 @@ The library now holds four physical cells, ku_fill_16, ku_fill_3, ku_decap_16 an
 
 On a fresh machine, from the repository root:
 
-    make          # builds every cell and view under build/ and refreshes the committed views
-    make check    # runs the tests and `signoff run signoff/kuplace.toml`
+    make          # builds every cell and view under build/
+    make check    # prints signoff/pending, runs the tests and `signoff run signoff/kuplace.toml`
 
 `make` creates a Python 3.11 virtual environment in .venv and installs the packages that pyproject.toml names, which are the ones the code imports now: klayout, and pytest for the tests. Both were served from PyPI, so nothing is replaced. OR-Tools, python-sat, z3-solver and NumPy join the list with the placer, router and enumeration test that import them. The flow needs these tools on PATH, as the machine provides them: ngspice, Magic, Netgen, KLayout, Yosys, OpenSTA (`sta`) and `signoff`, with the kit under `$PDK_ROOT/ihp-sg13g2` (default /opt/pdk).
+
+`make` writes only under build/. The committed layout scripts, LEF, Liberty and Verilog are updated from the build by `make refresh`, after a deliberate change to a generator or a cell, and the refreshed files are committed with that change. signoff's rebuilt check compares the committed views with the build, so it can fail only while the two are made separately.
 
 `signoff` is the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items listed in signoff/pending, each with its reason, and no release is cut while that list holds a row.
 
@@ -46,7 +48,21 @@ The decap and fill cells have no logic, so the DC benches benches/decap_dc.sp an
 | fill_dc.leak_16_pa and leak_3_pa | 0 pA | 0 pA | at most 1 pA |
 | fill_dc.cap_16_ff and cap_3_ff | 0.50 fF, 0.12 fF | 0.50 fF, 0.12 fF | reported |
 
-These values were printed by `signoff run signoff/kuplace.toml` within a run of .ci/run on a clean clone of commit f55f20d (doc/budget.md describes that run). The fillers' supply current is zero because Magic extracts no device from them. The junction between NWell and substrate is not part of the extracted netlist of either the project's or the kit's fillers, so it is not counted in this figure.
+These values were printed by `signoff run signoff/kuplace.toml` within a run of .ci/run on a clean clone of commit f55f20d (doc/budget.md describes that run). The fillers' supply current is zero because Magic extracts no device from them. The junction between NWell and substrate is not part of the extracted netlist of either the project's or the kit's fillers, so it is not counted in this figure. For the same reason the rows fill_dc.leak_16_pa and fill_dc.leak_3_pa cannot fail while the extraction holds no device for a filler. They are kept, so that they will judge a filler whose extracted netlist gains a device.
+
+## Use in OpenROAD-flow-scripts
+
+The cells are added to the ihp-sg13g2 platform of OpenROAD-flow-scripts through the platform's ADDITIONAL variables in the design's config.mk. KUPLACE below is the path of a checkout in which `make` has been run, because the GDS is built and not committed.
+
+    export ADDITIONAL_LEFS     = $(wildcard $(KUPLACE)/lef/*.lef)
+    export ADDITIONAL_GDS      = $(wildcard $(KUPLACE)/build/gds/*.gds)
+    export ADDITIONAL_TYP_LIBS = $(KUPLACE)/lib/kuplace_typ_1p20V_25C.lib
+    export ADDITIONAL_SLOW_LIBS = $(KUPLACE)/lib/kuplace_slow_1p08V_125C.lib
+    export FILL_CELLS          = ku_fill_3 sg13g2_fill_2 sg13g2_fill_1
+
+The platform builds its Liberty list, and so the list that synthesis and timing read, from TYP_LIB_FILES and ADDITIONAL_TYP_LIBS. A Liberty file given in ADDITIONAL_LIBS alone does not reach that list, so the project's cells are left out of timing. When CORNERS is set, each corner reads its own list, SLOW_LIB_FILES with ADDITIONAL_SLOW_LIBS for the slow one. The library has no fast corner, so a design that sets CORNERS with a fast corner has no Liberty for the project's cells there.
+
+OpenROAD places the cells of FILL_CELLS after detailed routing, greedily from the widest, so FILL_CELLS must hold fillers of distinct widths only. Of two cells of one width, one is never placed. ku_fill_16, ku_decap_16 and ku_decap_32 are therefore instantiated in the design's netlist and placed before global routing, and no decap is put in FILL_CELLS, because a decap placed after routing brings its internal Metal1 beside routed wires.
 
 ## Repository
 
@@ -60,6 +76,6 @@ These values were printed by `signoff run signoff/kuplace.toml` within a run of 
 | benches/ | ngspice decks for the specification's rows |
 | signoff/ | kuplace.toml, the locked kuplace.limits.toml, pending |
 | doc/ | design_review.rst, budget.md |
-| tests/ | pytest suites, tests/cases/ (inputs the project writes), tests/fixtures/ (files taken from elsewhere) |
+| tests/ | pytest suites and tests/cases/, the inputs that the project writes for them |
 
 The layout scripts, LEF, Liberty and Verilog are generated and committed. CI builds them again under build/ and signoff's rebuilt check compares the two. GDS, extraction output and logs stay under build/.

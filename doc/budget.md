@@ -9,7 +9,7 @@ The times below come from one run of .ci/run on a clean clone of commit f55f20d,
 | apt | apt-get update, then make, python3.11 and python3.11-venv | 2 s | 5 min for all installs |
 | venv | the virtual environment with klayout and pytest | 10 s | (in the installs) |
 | build | layout scripts, GDS, LEF, extraction, leakage runs at two corners, Liberty and Verilog of four cells (`make -j2 build`) | 4 s | 3 min placement and routing, 8 min characterisation |
-| tests | pytest, 67 tests, among them 16 start-up transients and the bench runs | 12 s | 6 min |
+| tests | pytest, 67 tests, among them 20 start-up transients and the bench runs | 12 s | 6 min |
 | signoff run | `signoff run signoff/kuplace.toml`, no fault entries yet | 16 s | 12 min |
 | total | | 44 s | 53 min |
 
