@@ -48,7 +48,7 @@ The decap and fill cells have no logic, so the DC benches benches/decap_dc.sp an
 | fill_dc.leak_16_pa and leak_3_pa | 0 pA | 0 pA | at most 1 pA |
 | fill_dc.cap_16_ff and cap_3_ff | 0.50 fF, 0.12 fF | 0.50 fF, 0.12 fF | reported |
 
-These values were printed by `signoff run signoff/kuplace.toml` within a run of .ci/run on a clean clone of commit f55f20d (doc/budget.md describes that run). The fillers' supply current is zero because Magic extracts no device from them. The junction between NWell and substrate is not part of the extracted netlist of either the project's or the kit's fillers, so it is not counted in this figure. For the same reason the rows fill_dc.leak_16_pa and fill_dc.leak_3_pa cannot fail while the extraction holds no device for a filler. They are kept, so that they will judge a filler whose extracted netlist gains a device.
+These values were printed by `signoff run signoff/kuplace.toml` within a run of .ci/run on a clean clone of commit 54b8deb (doc/budget.md describes that run), and the run on commit f55f20d printed the same. The fillers' supply current is zero because Magic extracts no device from them. The junction between NWell and substrate is not part of the extracted netlist of either the project's or the kit's fillers, so it is not counted in this figure. For the same reason the rows fill_dc.leak_16_pa and fill_dc.leak_3_pa cannot fail while the extraction holds no device for a filler. They are kept, so that they will judge a filler whose extracted netlist gains a device.
 
 ## Use in OpenROAD-flow-scripts
 
