@@ -13,7 +13,7 @@ On a fresh machine, from the repository root:
 
 `make` creates a Python 3.11 virtual environment in .venv and installs the packages that pyproject.toml names, which are the ones the code imports now: klayout, and pytest for the tests. Both were served from PyPI, so nothing is replaced. OR-Tools, python-sat, z3-solver and NumPy join the list with the placer, router and enumeration test that import them. The flow needs these tools on PATH, as the machine provides them: ngspice, Magic, Netgen, KLayout, Yosys, OpenSTA (`sta`) and `signoff`, with the kit under `$PDK_ROOT/ihp-sg13g2` (default /opt/pdk).
 
-`make` writes only under build/. The committed layout scripts, LEF, Liberty and Verilog are updated from the build by `make refresh`, after a deliberate change to a generator or a cell, and the refreshed files are committed with that change. signoff's rebuilt check compares the committed views with the build, so it can fail only while the two are made separately.
+`make` writes only under build/. The committed layout scripts, LEF, Liberty and Verilog are updated from the build by `make refresh`, after a deliberate change to a generator or a cell, and the refreshed files are committed with that change. signoff's rebuilt check compares the committed views with the build, which is why `make` never overwrites them.
 
 `signoff` is the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items listed in signoff/pending, each with its reason, and no release is cut while that list holds a row.
 
@@ -58,11 +58,11 @@ The cells are added to the ihp-sg13g2 platform of OpenROAD-flow-scripts through 
     export ADDITIONAL_GDS      = $(wildcard $(KUPLACE)/build/gds/*.gds)
     export ADDITIONAL_TYP_LIBS = $(KUPLACE)/lib/kuplace_typ_1p20V_25C.lib
     export ADDITIONAL_SLOW_LIBS = $(KUPLACE)/lib/kuplace_slow_1p08V_125C.lib
-    export FILL_CELLS          = ku_fill_3 sg13g2_fill_2 sg13g2_fill_1
+    export FILL_CELLS          = ku_fill_16 ku_fill_3 sg13g2_fill_2 sg13g2_fill_1
 
 The platform builds its Liberty list, and so the list that synthesis and timing read, from TYP_LIB_FILES and ADDITIONAL_TYP_LIBS. A Liberty file given in ADDITIONAL_LIBS alone does not reach that list, so the project's cells are left out of timing. When CORNERS is set, each corner reads its own list, SLOW_LIB_FILES with ADDITIONAL_SLOW_LIBS for the slow one. The library has no fast corner, so a design that sets CORNERS with a fast corner has no Liberty for the project's cells there.
 
-OpenROAD places the cells of FILL_CELLS after detailed routing, greedily from the widest, so FILL_CELLS must hold fillers of distinct widths only. Of two cells of one width, one is never placed. ku_fill_16, ku_decap_16 and ku_decap_32 are therefore instantiated in the design's netlist and placed before global routing, and no decap is put in FILL_CELLS, because a decap placed after routing brings its internal Metal1 beside routed wires.
+OpenROAD places the cells of FILL_CELLS after detailed routing, greedily from the widest, so FILL_CELLS must hold fillers of distinct widths only. Of two cells of one width, one is never placed. The four fillers above are 16, 3, 2 and 1 sites wide. No decap is put in FILL_CELLS, because a decap placed after routing brings its internal Metal1 beside routed wires and ku_decap_16 has the width of ku_fill_16. ku_decap_16 and ku_decap_32 are instantiated in the design's netlist instead and placed before global routing.
 
 ## Repository
 
