@@ -17,18 +17,11 @@ LOG_LIMIT = 20000
 # ngspice may print these, fall back to a transient for the operating point and
 # still exit 0 with values; a failed stepping counts even when a later method
 # converges
-NONCONVERGENCE = [
-    re.compile(r"\bsingular\b", re.IGNORECASE),
-    re.compile(r"\bstepping failed\b", re.IGNORECASE),
-    re.compile(r"\btimestep too small\b", re.IGNORECASE),
-    re.compile(r"\b(?:op|solution) failed\b", re.IGNORECASE),
-    re.compile(r"\bno convergence\b", re.IGNORECASE),
-    re.compile(r"\bnon-convergence\b", re.IGNORECASE),
-    re.compile(r"\bwithout convergence\b", re.IGNORECASE),
-    re.compile(r"\bconvergence problems\b", re.IGNORECASE),
-    re.compile(r"\biteration limit reached\b", re.IGNORECASE),
-    re.compile(r"\bsimulation\(s\) aborted\b", re.IGNORECASE),
-]
+NONCONVERGENCE = re.compile(
+    r"\b(?:singular|stepping failed|timestep too small|(?:op|solution) failed|no convergence|non-convergence"
+    r"|without convergence|convergence problems|iteration limit reached|simulation\(s\) aborted)\b",
+    re.IGNORECASE,
+)
 
 
 class SimulationError(Exception):
@@ -90,7 +83,7 @@ def run(deck, folder, name="run"):
     # the warnings that name the cause go to stderr, the closing summary such
     # as "DC solution failed" to stdout, so stderr is searched first
     lines = result.stderr.splitlines() + result.stdout.splitlines()
-    unconverged = [line for line in lines if any(pattern.search(line) for pattern in NONCONVERGENCE)]
+    unconverged = [line for line in lines if NONCONVERGENCE.search(line)]
     if unconverged:
         raise SimulationError(f"{deck_path}: {unconverged[0].strip()}")
     if result.returncode != 0:

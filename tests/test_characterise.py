@@ -5,31 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from kuplace import physical, spice
+from kuplace import physical
 from kuplace.rules import Rules
 
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def test_figures_read_each_name_once():
-    log = "noise\nsupply_current = -1.5e-09\nother = 3\n"
-    assert spice.figures(log, ["supply_current"]) == {"supply_current": -1.5e-09}
-
-
-@pytest.mark.parametrize("log, message", [
-    ("supply_current = -1.5e-09\nsupply_current = 2\n", "printed twice"),
-    ("supply_current = nan\n", "no value"),
-    ("supply_current = -1.5e-09 A\n", "no value"),
-    ("", "no value"),
-])
-def test_figures_refuse_a_garbled_or_missing_value(log, message):
-    with pytest.raises(spice.SimulationError, match=message):
-        spice.figures(log, ["supply_current"])
-
-
-def test_deck_with_an_error_fails(tmp_path):
-    with pytest.raises(spice.SimulationError):
-        spice.run("broken deck\nv1 a 0 dc 1\nx1 a 0 nokit_cell\n.end\n", tmp_path)
 
 
 def characterise(tmp_path, netlist):

@@ -53,22 +53,28 @@ def fails_naming(result, out_dir, place):
     assert list(out_dir.iterdir()) == []
 
 
-def test_committed_table_matches_kit(out_dir):
-    result = read_deck(out_dir / "sg13g2.py")
+@pytest.fixture(scope="module")
+def kit_table(tmp_path_factory):
+    out = tmp_path_factory.mktemp("table") / "sg13g2.py"
+    result = read_deck(out)
     assert result.returncode == 0, result.stderr
-    assert (out_dir / "sg13g2.py").read_bytes() == TABLE.read_bytes()
+    return out, result.stderr
 
 
-def test_value_the_deck_checks_is_kept(out_dir):
-    result = read_deck(out_dir / "sg13g2.py")
-    assert result.returncode == 0, result.stderr
-    rules = runpy.run_path(str(out_dir / "sg13g2.py"))["RULES"]
+def test_committed_table_matches_kit(kit_table):
+    out, _ = kit_table
+    assert out.read_bytes() == TABLE.read_bytes()
+
+
+def test_value_the_deck_checks_is_kept(kit_table):
+    out, warnings = kit_table
+    rules = runpy.run_path(str(out))["RULES"]
     values = json.loads((DECK / VALUES).read_text(encoding="utf-8"))["drc_rules"]
 
     for name, key, checked in [("AFil.b", "AFil_b", 0.42), ("GFil.j", "GFil_j", 0.18)]:
         assert values[key] != checked
         assert rules[name]["value"] == checked
-        assert f"warning: {name}: deck checks {checked:g}, {key} in {VALUES} is {values[key]:g}" in result.stderr
+        assert f"warning: {name}: deck checks {checked:g}, {key} in {VALUES} is {values[key]:g}" in warnings
 
 
 def test_spot_values():
