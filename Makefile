@@ -6,10 +6,11 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 PHYSICAL := ku_fill_16 ku_fill_3 ku_decap_16 ku_decap_32
-ROUTED := ku_tiehilo_1
+ROUTED := ku_tiehilo_1 ku_spare_mux2
+SEARCHED := ku_spare_mux2
 ANTENNA := ku_antdiode_2
 CELLS := $(PHYSICAL) $(ROUTED) $(ANTENNA)
-PLACED := ku_spare_mux2 ku_spare_a ku_nand2_ro_4 ku_inv_ro_8
+PLACED := ku_spare_a ku_nand2_ro_4 ku_inv_ro_8
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 CONFIG := signoff/kuplace.toml
 PENDING := signoff/pending
@@ -57,8 +58,23 @@ $(PHYSICAL:%=build/layout/%.py) &: kuplace/physical.py kuplace/template_sg13g2.p
 build/layout/ku_antdiode_2.py build/certificates/ku_antdiode_2.json &: cells/ku_antdiode_2.cdl kuplace/antdiode.py kuplace/rules/functions.py kuplace/shapes.py kuplace/physical.py kuplace/template_sg13g2.py rules/sg13g2.py | $(VENV)/.done
 	$(PY) -m kuplace.antdiode --cdl $< --out build/layout/ku_antdiode_2.py --certificate build/certificates/ku_antdiode_2.json
 
-build/layout/%.py: cells/%.cdl $(wildcard kuplace/placer/*.py kuplace/router/*.py kuplace/rules/*.py) kuplace/shapes.py kuplace/layout.py kuplace/physical.py kuplace/template_sg13g2.py rules/sg13g2.py | $(VENV)/.done
+ROUTER_SOURCES := $(wildcard kuplace/placer/*.py kuplace/router/*.py kuplace/rules/*.py) kuplace/shapes.py kuplace/layout.py kuplace/physical.py kuplace/template_sg13g2.py rules/sg13g2.py
+
+# cells whose search takes too long for every build route the placement that `make search` wrote
+$(SEARCHED:%=build/layout/%.py): build/layout/%.py: cells/%.cdl placements/%.json $(ROUTER_SOURCES) | $(VENV)/.done
+	$(PY) -m kuplace.layout --cdl $< --placement placements/$*.json --out $@ --report build/route/$*.json
+
+build/layout/%.py: cells/%.cdl $(ROUTER_SOURCES) | $(VENV)/.done
 	$(PY) -m kuplace.layout --cdl $< --out $@ --report build/route/$*.json
+
+# the placer's whole search with its routability checks, kept in placements/
+.PHONY: search
+search: $(SEARCHED:%=build/search/%.json)
+	@mkdir -p placements
+	@for cell in $(SEARCHED); do cp build/search/$$cell.json placements/$$cell.json; done
+
+build/search/%.json: cells/%.cdl $(ROUTER_SOURCES) | $(VENV)/.done
+	$(PY) -m kuplace.layout --cdl $< --out build/search/$*.py --report $@
 
 build/gds/%.gds: build/layout/%.py | $(VENV)/.done
 	@mkdir -p $(@D)

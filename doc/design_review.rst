@@ -134,7 +134,14 @@ certificate, made before the router was built, raised F1 to F5.
      - ``tests/test_router.py``: a pigeonhole instance of 10 pigeons in 9
        holes exhausts a budget of 100 conflicts and raises Unknown, a small
        one is decided within its budget, and the layout command fails on
-       ku_tiehilo_1 with a budget of one conflict and writes no script.
+       ku_tiehilo_1 with a solver whose every budget runs out, and writes no
+       script. An undecided check of a width or a partial placement cuts
+       nothing, and a complete placement whose check is undecided is neither
+       taken nor counted as unroutable
+       (``test_undecided_checks_cut_nothing_and_take_nothing``). The placer
+       records how many were undecided, and a width with undecided placements
+       and no routable one is undecided, never unroutable
+       (``tests/test_placer.py``).
        CP-SAT runs with one worker, a fixed seed, max_number_of_conflicts and
        max_deterministic_time, and any status but OPTIMAL or FEASIBLE fails
        (``test_infeasible_routing_fails_in_cp_sat``).
@@ -215,12 +222,13 @@ certificate, made before the router was built, raised F1 to F5.
      - high
      - Such a column is legal only beside an empty slot, as a placement rule
        of the shared rule model.
-     - kuplace/rules/placement.py, applied by the placer and the router.
-       ``tests/test_placer.py``: a cell of one column with two gate nets has
-       no legal placement, the rule is checked on three placements, and
-       ku_spare_mux2 is placed at 10 sites against its diffusion bound of
-       8. ``tests/test_router.py``: the router refuses such a column. The
-       certificate, which must apply it too, is open:
+     - kuplace/rules/placement.py, applied by the placer, and a clause of
+       the router's model of each width. ``tests/test_placer.py``: a cell of
+       one column with two gate nets has no legal placement, the rule is
+       checked on three placements, and ku_spare_mux2 is placed at 10 sites
+       against its diffusion bound of 8. ``tests/test_router.py``: the router
+       refuses such a column. ku_spare_mux2 is routed at 11 sites and passes
+       signoff's drc. The certificate, which must apply it too, is open:
        ``plan:flow:certificates``.
    * - F4
      - ku_inv_ro_8's width equals its gap bound, so width_minus_one planted
@@ -236,4 +244,9 @@ certificate, made before the router was built, raised F1 to F5.
      - medium
      - S to X is split by ``when`` as the kit splits it, and the select ring
        is tied A0 low and A1 high.
-     - Not built yet: ``plan:cells:ku_spare_mux2``.
+     - lib/kuplace_typ_1p20V_25C.lib and lib/kuplace_slow_1p08V_125C.lib
+       hold both S to X arcs of ku_spare_mux2 from its extracted netlist,
+       and signoff's liberty, logic and arcs items pass for it.
+       ``tests/test_characterise.py`` checks the split on the schematic and
+       on the kit's sg13g2_mux2_1. The select ring is open:
+       ``plan:die:ring_ku_spare_mux2``.

@@ -7,8 +7,8 @@ from pathlib import Path
 from kuplace.netlist import SUPPLIES, NetlistError, read
 from kuplace.physical import Drawing, row_frame, script
 from kuplace.placer import PlacerError, place
-from kuplace.placer.fingers import FoldError, fold
-from kuplace.placer.geometry import evaluate, geometry
+from kuplace.placer.fingers import FoldError
+from kuplace.placer.geometry import slots
 from kuplace.router import RoutabilityCheck, RouterError, Routing
 from kuplace.rules import RuleError, Rules
 
@@ -25,7 +25,7 @@ def drawing(routing):
     row_frame(result, routing.rules)
 
     # devices
-    for shape in frame.fixed:
+    for shape in routing.devices():
         if shape.kind in ("activ", "gate"):
             for rect in shape.rects:
                 result.rect(rect.layer, um(rect.x1), um(rect.y1), um(rect.x2), um(rect.y2))
@@ -51,24 +51,55 @@ def drawing(routing):
     return result
 
 
+def given_placement(path):
+    """Rows and width of a placement report, or of the placement in a routing report."""
+    try:
+        report = json.loads(Path(path).read_text())
+        report = report.get("placement", report)
+        rows = []
+        for kind in ("pmos", "nmos"):
+            row = []
+            for entry in report[kind]:
+                name, _, slot = entry.partition("@")
+                if not name or not slot.isdigit():
+                    raise ValueError(f"entry {entry!r}")
+                row.append((name.rstrip("~"), 1 if name.endswith("~") else 0))
+            rows.append(tuple(row))
+        sites = int(report["sites"])
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise RouterError(f"{path}: not a placement report ({error})") from None
+    return tuple(rows), sites
+
+
+def route_given(cdl, rules, path):
+    """The routing of a placement read from a report, without the placer's search."""
+    subckt = read(cdl)
+    rows, sites = given_placement(path)
+    routing = Routing(subckt, rows, sites, rules)
+    if routing.routable() is not True:
+        raise RouterError(f"{subckt.name}: the placement of {path} is unroutable")
+    routing.solve()
+    placement = {"given": str(path), "sites": sites}
+    for kind, row, places in zip(("pmos", "nmos"), rows, routing.frame.places.assumptions(rows, True) and
+                                 [slots(row, routing.frame.places.by_fet, 1) for row in rows]):
+        placement[kind] = [f"{fet}{'~' if flip else ''}@{slot}" for (fet, flip), slot in zip(row, places)]
+    report = {"placement": placement, "routing": routing.report(), "routability_checks": [], "placement_cpu_s": 0.0}
+    return drawing(routing), report
+
+
 def build(cdl, rules):
     subckt = read(cdl)
-    shape = geometry(rules)
-    by_fet = {}
-    for finger in fold(subckt):
-        by_fet.setdefault(finger.fet, finger)
-
     begin = time.process_time()
-    check = RoutabilityCheck(subckt, rules, lambda rows: evaluate(rows, by_fet, shape)[0])
+    check = RoutabilityCheck(subckt, rules)
     placement = place(subckt, rules, routable=check)
     placed = time.process_time() - begin
 
-    routing = Routing(subckt, placement.rows, placement.sites, rules)
-    routing.rules = rules
+    routing = Routing(subckt, placement.rows, placement.sites, rules, cell=check.cells[placement.sites])
     routing.routable()
     routing.solve()
-    report = {"placement": placement.report(), "routing": routing.report(),
-              "routability_checks": check.reports, "placement_cpu_s": round(placed, 3)}
+    report = {"generator": f"python -m kuplace.layout --cdl {cdl}", "placement": placement.report(), "routing": routing.report(),
+              "models": [cell.summary() for _, cell in sorted(check.cells.items())],
+              "routability_checks": check.reports, "routability_answers": check.tally, "placement_cpu_s": round(placed, 3)}
     return drawing(routing), report
 
 
@@ -77,9 +108,13 @@ def main(argv=None):
     parser.add_argument("--cdl", required=True)
     parser.add_argument("--out", required=True)
     parser.add_argument("--report")
+    parser.add_argument("--placement", help="route this placement report's rows instead of searching")
     args = parser.parse_args(argv)
     try:
-        result, report = build(args.cdl, Rules())
+        if args.placement:
+            result, report = route_given(args.cdl, Rules(), args.placement)
+        else:
+            result, report = build(args.cdl, Rules())
     except (NetlistError, FoldError, RuleError, PlacerError, RouterError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -87,7 +122,8 @@ def main(argv=None):
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     temporary = out.with_suffix(".py.tmp")
-    temporary.write_text(script(result, SOURCE))
+    source = SOURCE if not args.placement else f"`python -m kuplace.layout` from the cell's CDL through the router, on the placement of {args.placement}"
+    temporary.write_text(script(result, source))
     temporary.replace(out)
     if args.report:
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)

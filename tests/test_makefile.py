@@ -17,7 +17,11 @@ def make(folder, *arguments):
 
 @pytest.fixture(scope="module")
 def checkout(tmp_path_factory):
-    """The tracked files in a folder of their own, older than the shared virtual environment."""
+    """The tracked files in a folder of their own, older than the shared virtual environment.
+
+    The routed cells' layout scripts come from the main build, newer than
+    their sources, so that make takes them as they are.
+    """
     assert (VENV / ".done").is_file(), f"{VENV}: no virtual environment; run make venv"
     folder = tmp_path_factory.mktemp("checkout")
     listed = subprocess.run(["git", "-C", str(ROOT), "ls-files", "-z"], capture_output=True, check=True)
@@ -28,6 +32,14 @@ def checkout(tmp_path_factory):
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(ROOT / name, target)
         os.utime(target, (OLD, OLD))
+
+    # routed layout scripts of the main build, newer than their sources, so that routing is not run twice
+    for built in sorted((ROOT / "build" / "layout").glob("*.py")):
+        if (ROOT / "build" / "route" / f"{built.stem}.json").is_file():
+            for source in (built, ROOT / "build" / "route" / f"{built.stem}.json"):
+                target = folder / source.relative_to(ROOT)
+                target.parent.mkdir(parents=True, exist_ok=True)
+                shutil.copyfile(source, target)
     return folder
 
 

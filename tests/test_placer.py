@@ -150,7 +150,7 @@ def test_the_least_candidate_wins_in_both_orders(tmp_path):
 def test_leaf_keeps_the_lesser_of_two_in_both_orders(tmp_path):
     subckt = cdl(tmp_path, (CASES / "ku_case_nand2_1.cdl").read_text())
     shape = geometry()
-    finder = search.Search(subckt.name, fold(subckt), shape, 100, None)
+    finder = search.Search(subckt.name, fold(subckt), shape, 100)
     aligned = ((("MP0", 0), ("MP1", 1)), (("MN0", 1), ("MN1", 0)))
     crossed = ((("MP1", 0), ("MP0", 1)), (("MN0", 1), ("MN1", 0)))
     costs = {rows: evaluate(rows, finder.by_fet, shape) for rows in (aligned, crossed)}
@@ -173,31 +173,114 @@ def test_width_below_the_lower_bound_fails(tmp_path, monkeypatch):
         place(inverter(tmp_path))
 
 
+class Check:
+    """A routability callback for these tests: `opens` answers for a width, `answer` for a placement."""
+
+    partial = True
+
+    def __init__(self, answer, opens=lambda sites: True):
+        self.answer = answer
+        self.opens = opens
+        self.asked = []
+        self.widths = []
+
+    def begin(self, sites):
+        self.widths.append(sites)
+        return self.opens(sites)
+
+    def __call__(self, rows, complete):
+        self.asked.append((rows, complete))
+        return self.answer(rows, complete)
+
+
 def test_routability_check_moves_the_optimum(tmp_path):
     subckt = read(CASES / "ku_case_nand2_1.cdl")
     best = place(subckt)
-    asked = []
-
-    def routable(rows, complete):
-        asked.append(complete)
-        return not complete or rows != best.rows
-
-    second = place(subckt, routable=routable)
+    check = Check(lambda rows, complete: not complete or rows != best.rows)
+    second = place(subckt, routable=check)
     assert second.rows != best.rows
     assert second.objective > best.objective
-    assert second.checks["complete_failed"] >= 1
-    assert second.checks["partial"] == asked.count(False)
+    assert second.sites == best.sites
+    assert second.checks["complete_failed"] == 1
+    assert second.checks["partial"] == sum(1 for _, complete in check.asked if not complete)
     assert second.routability == "checked"
+    assert second.widths[0]["answer"] == "placed"
+
+
+def test_first_routable_placement_in_objective_order_wins(tmp_path):
+    subckt = read(CASES / "ku_case_nand2_1.cdl")
+    best = place(subckt)
+    following = search.Search(subckt.name, fold(subckt), geometry(), 1000, cap=best.sites, excluded={best.rows}).run()
+    assert following[:3] > best.objective[:3] or following[3] > best.rows
+    for refused, expected in ((best.rows, following[3]), (following[3], best.rows)):
+        check = Check(lambda rows, complete: not complete or rows != refused)
+        assert place(subckt, routable=check).rows == expected
+
+
+def test_refused_pmos_row_is_cut_from_the_search(tmp_path):
+    subckt = read(CASES / "ku_case_nand2_1.cdl")
+    upper = place(subckt).rows[0]
+    check = Check(lambda rows, complete: complete or rows[0] != upper)
+    placement = place(subckt, routable=check)
+    assert placement.rows[0] != upper
+    assert not any(complete and rows[0] == upper for rows, complete in check.asked)
+    assert placement.checks["partial_failed"] == 1
+    assert placement.checks["cut_by_refused_rows"] >= 1
+
+
+def test_width_without_a_routable_placement_is_passed_over(tmp_path):
+    subckt = inverter(tmp_path)
+    check = Check(lambda rows, complete: True, opens=lambda sites: sites > 3)
+    placement = place(subckt, routable=check)
+    assert placement.sites == 4
+    assert placement.lower_bound == 3
+    assert placement.widths[0]["sites"] == 3
+    assert placement.widths[0]["answer"] == "no placement of this width is routable"
+    assert placement.widths[1]["answer"] == "placed"
+
+
+def test_check_limit_leaves_a_width_undecided(tmp_path):
+    subckt = read(CASES / "ku_case_nand2_1.cdl")
+    bound = place(subckt).sites
+    check = Check(lambda rows, complete: not complete or len(check.widths) > 1)
+    placement = place(subckt, routable=check, check_limit=1)
+    assert placement.sites == bound + 1
+    assert placement.widths[0]["answer"] == "undecided: the limit of 1 complete checks was reached"
+    assert placement.widths[0]["checks"]["complete"] == 1
 
 
 def test_unroutable_everywhere_fails(tmp_path):
     with pytest.raises(PlacerError, match="no placement passed"):
-        place(inverter(tmp_path), routable=lambda rows, complete: not complete)
+        place(inverter(tmp_path), routable=Check(lambda rows, complete: not complete))
 
 
-def test_an_undecided_routability_answer_fails(tmp_path):
-    with pytest.raises(PlacerError, match="None"):
-        place(inverter(tmp_path), routable=lambda rows, complete: None)
+def test_an_answer_that_is_no_answer_fails(tmp_path):
+    with pytest.raises(PlacerError, match="'yes'"):
+        place(inverter(tmp_path), routable=Check(lambda rows, complete: "yes"))
+
+
+def test_undecided_placements_are_passed_over_and_counted(tmp_path):
+    subckt = read(CASES / "ku_case_nand2_1.cdl")
+    best = place(subckt)
+    following = search.Search(subckt.name, fold(subckt), geometry(), 1000, cap=best.sites, excluded={best.rows}).run()
+    check = Check(lambda rows, complete: None if complete and rows == best.rows else True)
+    placement = place(subckt, routable=check)
+    assert placement.rows == following[3]
+    assert placement.widths[0]["answer"] == "placed, the best of the decided placements: 1 better ones undecided"
+    assert placement.checks["complete_undecided"] == 1
+
+
+def test_width_of_undecided_placements_is_undecided(tmp_path):
+    subckt = inverter(tmp_path)
+    check = Check(lambda rows, complete: None if complete and len(check.widths) == 1 else True)
+    placement = place(subckt, routable=check)
+    assert placement.sites == 4
+    assert placement.widths[0]["answer"] == f"undecided: {search.UNDECIDED_LIMIT} complete checks were undecided"
+
+
+def test_every_check_undecided_fails(tmp_path):
+    with pytest.raises(PlacerError, match="no placement passed"):
+        place(inverter(tmp_path), routable=Check(lambda rows, complete: None if complete else True))
 
 
 # command line
@@ -223,7 +306,7 @@ def test_command_fails_on_a_garbled_netlist(tmp_path):
 
 def test_pruning_compares_the_whole_objective(tmp_path):
     subckt = read(CASES / "ku_case_nand2_1.cdl")
-    finder = search.Search(subckt.name, fold(subckt), geometry(), 100, None)
+    finder = search.Search(subckt.name, fold(subckt), geometry(), 100)
     state = {"rows": {"p": [("MP1", 0)], "n": []}, "spans": {"Y": (0, 4), "A": (1, 1)}}
     key = ((("MP0", 0), ("MP1", 1)), (("MN0", 1), ("MN1", 0)))
     finder.best = (4, 10, 1, key)

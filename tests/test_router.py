@@ -1,3 +1,4 @@
+import json
 import os
 import subprocess
 import sys
@@ -8,9 +9,9 @@ import pytest
 from kuplace.netlist import read
 from kuplace.placer import place
 from kuplace.placer.fingers import fold
-from kuplace.router import Routing, RouterError, Unknown
-from kuplace.router.catalogue import candidates, frame, routed_nets
-from kuplace.router.model import Model, decide
+from kuplace.router import CellModel, RoutabilityCheck, Routing, RouterError, Unknown
+from kuplace.router.catalogue import attach, candidates, frame, routed_nets
+from kuplace.router.model import Cnf, decide
 from kuplace.rules import Rules
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -63,9 +64,15 @@ def test_every_signal_has_a_pad_and_every_touching_pair_one_net():
     assert report["metal2_shapes"] == 0
     for port in ("HI", "LO"):
         assert any(routing.chosen[name] == port for name in used(routing, "pad"))
+    present = {shape.name for shape in routing.devices()}
+
+    def net(shape):
+        if shape.fixed:
+            return shape.nets[0] if shape.name in present and shape.nets else None
+        return routing.chosen.get(shape.name)
+
     for first, second in routing.model.links:
-        nets = {routing.chosen.get(first.name, first.nets[0] if first.fixed else None),
-                routing.chosen.get(second.name, second.nets[0] if second.fixed else None)} - {None}
+        nets = {net(first), net(second)} - {None}
         assert len(nets) <= 1, (first.name, second.name, nets)
 
 
@@ -100,18 +107,21 @@ def test_small_budget_decides_what_it_can():
 
 
 def test_unknown_fails_the_layout_command(tmp_path, monkeypatch):
-    # a planted budget of one conflict reaches the command through the environment of a copy
+    # a solver whose every budget runs out, as solve_limited reports it with None
     script = tmp_path / "run.py"
     script.write_text(
         "import sys\n"
         "from kuplace.router import model\n"
-        "model.SAT_CONFLICTS = 1\n"
+        "class Exhausted(model.Cadical195):\n"
+        "    def solve_limited(self, assumptions=[], expect_interrupt=False):\n"
+        "        return None\n"
+        "model.Cadical195 = Exhausted\n"
         "from kuplace import layout\n"
         "sys.exit(layout.main(sys.argv[1:]))\n")
     result = subprocess.run([sys.executable, str(script), "--cdl", str(ROOT / "cells" / "ku_tiehilo_1.cdl"),
                              "--out", str(tmp_path / "ku_tiehilo_1.py")], capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 1
-    assert "ku_tiehilo_1: routability undecided" in result.stderr
+    assert "ku_tiehilo_1: no placement passed the placement rule and the routability check" in result.stderr
     assert not (tmp_path / "ku_tiehilo_1.py").exists()
 
 
@@ -129,13 +139,11 @@ def test_net_with_one_terminal_fails(tmp_path):
 
 def test_terminal_on_no_shape_fails():
     subckt = read(CASES / "ku_case_inv_1.cdl")
-    placement = place(subckt)
-    by_fet = {finger.fet: finger for finger in fold(subckt)}
-    geometry, size = frame(subckt.name, placement.rows, by_fet, placement.sites, RULES)
+    geometry, size = frame(subckt.name, fold(subckt), 3, RULES, Cnf())
     nets = routed_nets(geometry, subckt)
-    shapes = [shape for shape in candidates(geometry, size, nets) if shape.terminal != ("diffusion", "n", 1)]
-    with pytest.raises(RouterError, match=r"terminal \('diffusion', 'n', 1\) of net Y lies on no shape"):
-        Model(subckt.name, geometry.fixed, shapes, nets, RULES)
+    shapes = [shape for shape in candidates(geometry, size, nets) if shape.kind != "pad"]
+    with pytest.raises(RouterError, match=r"terminal \('pin', 'A'\) of net A lies on no shape"):
+        attach(geometry, shapes)
 
 
 def test_placement_wider_than_the_cell_fails():
@@ -184,3 +192,111 @@ def test_router_refuses_a_column_of_two_gate_nets(tmp_path):
                     "MN0 Y B VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1\n.ENDS\n")
     with pytest.raises(RouterError, match="columns 0 hold two gate nets beside no empty slot"):
         Routing(read(path), ((("MP0", 0),), (("MN0", 0),)), 3, RULES)
+
+
+# one model for each width, asked under each placement's literals
+def listed_placements(subckt, sites):
+    from kuplace.placer import search
+    from kuplace.placer.geometry import geometry
+    shape = geometry(RULES)
+    found = []
+    while True:
+        leaf = search.Search(subckt.name, fold(subckt), shape, 100_000, cap=sites, count=shape.slots_in(sites),
+                             excluded=set(found)).run()
+        if leaf is None:
+            return found
+        found.append(leaf[3])
+
+
+def test_shared_model_answers_as_a_fresh_one():
+    # learned clauses carry over between placements and must not change an answer
+    subckt = read(CASES / "ku_case_nand2_1.cdl")
+    sites = place(subckt).sites
+    shared = CellModel(subckt, sites, RULES)
+    answers = []
+    for rows in listed_placements(subckt, sites):
+        fresh = CellModel(subckt, sites, RULES).routable(rows, True)
+        answers.append(fresh)
+        assert shared.routable(rows, True) is fresh, rows
+    print(f"ku_case_nand2_1: {len(answers)} placements, {answers.count(True)} routable")
+    assert True in answers
+
+
+def test_refused_partial_placement_has_no_routable_completion(tmp_path):
+    # two PMOS gates fill both slots of a 4-site cell, so the NMOS gate of its own net has no slot
+    path = tmp_path / "ku_case_crowded.cdl"
+    path.write_text(".SUBCKT ku_case_crowded Y A B C VDD VSS\n*.PININFO A:I B:I C:I Y:O VDD:B VSS:B\n"
+                    "MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1\n"
+                    "MP1 Y C VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1\n"
+                    "MN0 Y B VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1\n.ENDS\n")
+    subckt = read(path)
+    shared = CellModel(subckt, 4, RULES)
+    upper = (("MP0", 1), ("MP1", 0))
+    assert shared.routable((upper, ()), False) is False
+    for flip in (0, 1):
+        rows = (upper, (("MN0", flip),))
+        assert CellModel(subckt, 4, RULES).routable(rows, True) is False
+        assert shared.routable(rows, True) is False
+    assert CellModel(subckt, 5, RULES).routable((upper, ()), False) is True
+
+
+def test_width_query_in_both_answers():
+    subckt = read(ROOT / "cells" / "ku_tiehilo_1.cdl")
+    assert CellModel(subckt, 3, RULES).routable(None) is False
+    assert CellModel(subckt, 4, RULES).routable(None) is True
+
+
+def test_placement_that_does_not_fit_is_unroutable_without_a_solve():
+    subckt = read(CASES / "ku_case_nand2_2.cdl")
+    placement = place(subckt)
+    cell = CellModel(subckt, placement.sites - 1, RULES)
+    assert cell.assumptions(placement.rows) is None
+    assert cell.routable(placement.rows) is False
+
+
+def test_undecided_checks_cut_nothing_and_take_nothing(monkeypatch):
+    from kuplace.router import model
+
+    class Exhausted(model.Cadical195):
+        def solve_limited(self, assumptions=[], expect_interrupt=False):
+            return None
+
+    monkeypatch.setattr(model, "Cadical195", Exhausted)
+    subckt = read(ROOT / "cells" / "ku_tiehilo_1.cdl")
+    check = RoutabilityCheck(subckt, RULES)
+    assert check.begin(4) is True
+    rows = place(subckt).rows
+    assert check((rows[0], ()), False) is True
+    assert check(rows, True) is None
+    assert check.tally == {"width_unknown": 1, "partial_unknown": 1, "complete_unknown": 1}
+    with pytest.raises(Unknown, match="ku_tiehilo_1: routability undecided within 7 conflicts"):
+        check.cell.routable(rows, True, 7)
+
+
+# a placement given to the layout command
+def test_layout_routes_a_given_placement(tmp_path):
+    report = tmp_path / "placement.json"
+    report.write_text('{"placement": {"pmos": ["MP1@0", "MP2~@1"], "nmos": ["MN2@0", "MN1~@1"], "sites": 4}}\n')
+    out = tmp_path / "ku_tiehilo_1.py"
+    routed = tmp_path / "route.json"
+    result = subprocess.run([sys.executable, "-m", "kuplace.layout", "--cdl", str(ROOT / "cells" / "ku_tiehilo_1.cdl"),
+                             "--placement", str(report), "--out", str(out), "--report", str(routed)],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    written = json.loads(routed.read_text())["placement"]
+    assert (written["pmos"], written["nmos"], written["sites"]) == (["MP1@0", "MP2~@1"], ["MN2@0", "MN1~@1"], 4)
+    assert "on the placement of" in out.read_text().splitlines()[0]
+
+
+@pytest.mark.parametrize("text", ['{"pmos": ["MP1"], "nmos": [], "sites": 4}', '{"pmos": ["MP1@0"], "sites": 4}',
+                                  '{"pmos": ["MP1@0"], "nmos": ["MN1@0"], "sites": "four"}', "not json"])
+def test_garbled_placement_report_fails(tmp_path, text):
+    report = tmp_path / "placement.json"
+    report.write_text(text)
+    out = tmp_path / "ku_tiehilo_1.py"
+    result = subprocess.run([sys.executable, "-m", "kuplace.layout", "--cdl", str(ROOT / "cells" / "ku_tiehilo_1.cdl"),
+                             "--placement", str(report), "--out", str(out)], capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 1
+    assert "not a placement report" in result.stderr
+    assert not out.exists()
+

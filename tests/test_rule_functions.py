@@ -362,3 +362,62 @@ def test_no_rule_is_listed_twice():
 def test_unmodelled_rules_are_in_the_table_with_a_reason():
     assert sorted(set(UNMODELLED) - set(TABLE.RULES)) == []
     assert [name for name, reason in UNMODELLED.items() if not reason.strip()] == []
+
+
+# necks where two shapes join
+NECKED = ("Gat.a", "M1.a", "M2.a")
+
+
+def joined_at(name, across, along):
+    """A vertical shape and a second one up and to its right, overlapping by across and along."""
+    layer = layer_of(name)
+    edge = size(layer)
+    return [single("first", layer, 0, 0, edge, LENGTH),
+            single("second", layer, edge - across, LENGTH - along, 2 * edge - across, 2 * LENGTH - along)]
+
+
+def diagonal(name):
+    """Least overlap, on the 5 nm grid, at which a diagonal join keeps the width."""
+    return 5 * -(-round(value(name) / 2 ** 0.5 * 1000) // 5000)
+
+
+def neck_cases():
+    for name in NECKED:
+        edge = value(name)
+        yield name, edge, 5, False
+        yield name, edge, 0, False
+        yield name, edge - 5, 0, True
+        yield name, diagonal(name), diagonal(name), False
+        yield name, diagonal(name) - 5, diagonal(name) - 5, True
+
+
+@pytest.mark.parametrize("name, across, along, necked", list(neck_cases()))
+@pytest.mark.parametrize("reverse", [False, True], ids=["first first", "second first"])
+def test_neck_where_two_shapes_join(name, across, along, necked, reverse):
+    shapes = joined_at(name, across, along)
+    expected = {Exclusive("first", "second", name)} if necked else set()
+    assert found(name, shapes[::-1] if reverse else shapes) == expected
+
+
+# notches between two shapes that join elsewhere
+def notched(name, gap, filler=False):
+    layer = layer_of(name)
+    edge = size(layer)
+    shapes = [shape("joined", Rect(layer, 0, 0, edge, LENGTH), Rect(layer, -LENGTH, 0, edge, edge)),
+              single("bar", layer, -LENGTH, edge + gap, edge, 2 * edge + gap)]
+    if filler:
+        shapes.append(single("filler", layer, -LENGTH, edge - 5, edge, edge + gap + 5))
+    return shapes
+
+
+@pytest.mark.parametrize("name", BRIDGED)
+@pytest.mark.parametrize("step, filler, expected", [
+    (-5, False, "exclusive"), (0, False, None), (-5, True, "bridged"),
+])
+def test_notch_between_joined_shapes(name, step, filler, expected):
+    result = found(name, notched(name, value(name) + step, filler))
+    if expected is None:
+        assert result == set()
+    else:
+        unless = ("filler",) if expected == "bridged" else ()
+        assert result == {Exclusive("bar", "joined", name, unless)}

@@ -30,6 +30,13 @@ class Geometry:
     def sites(self, slots):
         return math.ceil(self.width(slots) / self.site - SLACK)
 
+    def slots_in(self, sites):
+        """Most slots whose row fits in a width of whole sites."""
+        count = 0
+        while self.width(count + 1) <= sites * self.site + SLACK:
+            count += 1
+        return count
+
 
 def geometry(rules=None, row=template):
     rules = rules or Rules()

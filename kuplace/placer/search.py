@@ -6,6 +6,11 @@ from kuplace.placer.geometry import SUPPLIES, evaluate, geometry, max_cut, slots
 from kuplace.rules.placement import split_gate_columns
 
 NODE_LIMIT = 2_000_000
+# widths tried above the lower bound when placements are checked for routability
+WIDER = 4
+# complete routability checks at one width, and of those the undecided ones
+CHECK_LIMIT = 400
+UNDECIDED_LIMIT = 4
 ROWS = ("p", "n")
 
 
@@ -30,6 +35,7 @@ class Placement:
     checks: dict = field(default_factory=dict)
     routability: str = ""
     split: int = 0
+    widths: list = field(default_factory=list)
 
     @property
     def key(self):
@@ -56,15 +62,20 @@ class Placement:
             "split_gate_rejections": self.split,
             "routability": self.routability,
             "routability_checks": self.checks,
+            "widths": self.widths,
         }
 
 
 class Search:
-    def __init__(self, cell, fingers, shape, node_limit, routable):
+    def __init__(self, cell, fingers, shape, node_limit, cap=None, count=None, refused=(), excluded=()):
         self.cell = cell
+        self.cap = cap
+        self.count = count
+        self.refused = refused
+        self.excluded = excluded
+        self.cuts = 0
         self.shape = shape
         self.node_limit = node_limit
-        self.routable = routable
         self.by_fet = {}
         for finger in fingers:
             self.by_fet.setdefault(finger.fet, finger)
@@ -77,7 +88,6 @@ class Search:
         self.trail_cache = {}
         self.nodes = 0
         self.evaluated = 0
-        self.checks = {"partial": 0, "partial_failed": 0, "complete": 0, "complete_failed": 0}
         self.best = None
         self.split = 0
 
@@ -161,21 +171,28 @@ class Search:
             for flip in (0, 1):
                 undo = self.place(state, kind, fet, flip)
                 sites, cost = self.bound(state)
-                if not self.worse_than_best(state, sites, cost) and self.partial_routable(state):
+                if (self.cap is None or sites <= self.cap) and not self.worse_than_best(state, sites, cost) \
+                        and not self.split_so_far(state, kind) and not self.refused_row(state, kind):
                     self.visit(state)
                 self.unplace(state, kind, undo)
 
-    def partial_routable(self, state):
-        # a callback may check complete placements only
-        if self.routable is None or not getattr(self.routable, "partial", True):
+    def refused_row(self, state, kind):
+        """True when a whole PMOS row is one that a partial routability check refused."""
+        if kind != "p" or sum(state["left"]["p"].values()) or tuple(state["rows"]["p"]) not in self.refused:
+            return False
+        self.cuts += 1
+        return True
+
+    def split_so_far(self, state, kind):
+        """True when a column that no later finger can change breaks the placement rule."""
+        if kind != "n":
+            return False
+        last = state["last"]["n"]
+        rows = (tuple(state["rows"]["p"]), tuple(state["rows"]["n"]))
+        if any(column < last for column in split_gate_columns(rows, self.by_fet, self.shape.gap_slots)):
+            self.split += 1
             return True
-        self.checks["partial"] += 1
-        answer = self.routable((tuple(state["rows"]["p"]), tuple(state["rows"]["n"])), False)
-        if answer is not True and answer is not False:
-            raise PlacerError(f"{self.cell}: routability check answered {answer!r}, not True or False")
-        if not answer:
-            self.checks["partial_failed"] += 1
-        return answer
+        return False
 
     def leaf(self, state):
         self.consider((tuple(state["rows"]["p"]), tuple(state["rows"]["n"])))
@@ -184,19 +201,15 @@ class Search:
         self.evaluated += 1
         sites, cost, cut = evaluate(rows, self.by_fet, self.shape)
         candidate = (sites, cost, cut, rows)
+        if self.cap is not None and sites > self.cap:
+            return
+        if rows in self.excluded:
+            return
         if self.best is not None and candidate >= self.best:
             return
-        if split_gate_columns(rows, self.by_fet, self.shape.gap_slots):
+        if split_gate_columns(rows, self.by_fet, self.shape.gap_slots, self.count):
             self.split += 1
             return
-        if self.routable is not None:
-            self.checks["complete"] += 1
-            answer = self.routable(rows, True)
-            if answer is not True and answer is not False:
-                raise PlacerError(f"{self.cell}: routability check answered {answer!r}, not True or False")
-            if not answer:
-                self.checks["complete_failed"] += 1
-                return
         self.best = candidate
 
     # incremental placement
@@ -248,29 +261,131 @@ class Search:
                 state["spans"][net] = old
 
 
-def place(subckt, rules=None, node_limit=NODE_LIMIT, routable=None):
+def place(subckt, rules=None, node_limit=NODE_LIMIT, routable=None, wider=WIDER, check_limit=CHECK_LIMIT):
     """Best placement of a cell's fingers, PMOS row over NMOS row.
 
-    routable(rows, complete) answers True or False for a partial or complete
-    placement; with None the placer works on geometry alone.
+    With `routable` None the placer works on geometry alone. Otherwise it
+    tries each width from the lower bound up, at most `wider` sites above it.
+    routable.begin(sites) asks whether any placement of the width is
+    routable; then the placements are asked in the order of the objective,
+    each PMOS row first as a partial placement, until one is routable, which
+    is the best of the width. The first width that holds one is the cell's.
     """
     shape = geometry(rules)
     fingers = fold(subckt)
-    search = Search(subckt.name, fingers, shape, node_limit, routable)
-    best = search.run()
+    search = Search(subckt.name, fingers, shape, node_limit)
+    root_bound = search.root_bound
+    nodes = evaluated = split = 0
+    checks = {"partial": 0, "partial_failed": 0, "complete": 0, "complete_failed": 0, "complete_undecided": 0,
+              "cut_by_refused_rows": 0}
+    widths = []
+    best = None
+    if routable is None:
+        best = search.run()
+        nodes, evaluated, split = search.nodes, search.evaluated, search.split
+    else:
+        for sites in range(root_bound, root_bound + wider + 1):
+            found, record = best_routable(subckt.name, fingers, shape, node_limit, sites, routable, check_limit)
+            widths.append(record)
+            nodes += record["nodes"]
+            split += record.pop("split")
+            evaluated += record.pop("evaluated")
+            for key, value in record.get("checks", {}).items():
+                checks[key] += value
+            if found:
+                best = (sites,) + found[1:]
+                break
     if best is None:
         raise PlacerError(f"{subckt.name}: no placement passed the placement rule and the routability check "
-                          f"({search.split} broke the rule)")
+                          f"({split} broke the rule)")
 
     sites, cost, cut, rows = best
-    if sites < search.root_bound:
-        raise PlacerError(f"{subckt.name}: width of {sites} sites is below the lower bound of {search.root_bound} sites")
+    if sites < root_bound:
+        raise PlacerError(f"{subckt.name}: width of {sites} sites is below the lower bound of {root_bound} sites")
     placed = tuple(slots(row, search.by_fet, shape.gap_slots) for row in rows)
     used = max((row[-1] + 1 for row in placed if row), default=0)
     if routable is None:
         routability = "not checked: geometric mode, no routability check was made"
     else:
         routability = "checked"
-    return Placement(subckt.name, rows, placed, sites, shape.width(used), cost, cut, search.root_bound,
-                     dict(search.row_gaps), search.nodes, search.evaluated, node_limit, dict(search.checks),
-                     routability, search.split)
+    return Placement(subckt.name, rows, placed, sites, shape.width(used), cost, cut, root_bound,
+                     dict(search.row_gaps), nodes, evaluated, node_limit, checks,
+                     routability, split, widths)
+
+
+def best_routable(cell, fingers, shape, node_limit, sites, routable, check_limit):
+    """The best routable placement of one width, and the record of its search.
+
+    The branch and bound on geometry gives the best placement not yet asked;
+    a PMOS row that the partial check refuses is cut from every later search,
+    and a placement found unroutable or undecided is left out of it. A
+    placement whose check is undecided is neither taken nor counted as
+    unroutable, so the one returned is the best of those decided.
+    """
+    count = shape.slots_in(sites)
+    refused, passed, excluded = set(), set(), set()
+    asked = {"partial": 0, "partial_failed": 0, "complete": 0, "complete_failed": 0, "complete_undecided": 0,
+             "cut_by_refused_rows": 0}
+    record = {"sites": sites, "nodes": 0, "searches": 0, "split": 0, "evaluated": 0}
+    found = None
+    opened = False
+    while True:
+        search = Search(cell, fingers, shape, node_limit, cap=sites, count=count, refused=refused, excluded=excluded)
+        leaf = search.run()
+        record["nodes"] += search.nodes
+        record["searches"] += 1
+        record["split"] += search.split
+        record["evaluated"] += search.evaluated
+        asked["cut_by_refused_rows"] += search.cuts
+        if leaf is None:
+            break
+        if not opened:
+            opened = True
+            if not routable.begin(sites):
+                record["answer"] = "no placement of this width is routable"
+                return None, record
+        rows = leaf[3]
+        upper = rows[0]
+        if upper not in passed and getattr(routable, "partial", True):
+            asked["partial"] += 1
+            answer = routable((upper, ()), False)
+            if answer is not True and answer is not False:
+                raise PlacerError(f"{cell}: routability check answered {answer!r}, not True or False")
+            if not answer:
+                asked["partial_failed"] += 1
+                refused.add(upper)
+                continue
+            passed.add(upper)
+        if asked["complete"] >= check_limit:
+            break
+        asked["complete"] += 1
+        answer = routable(rows, True)
+        if answer is None:
+            asked["complete_undecided"] += 1
+            excluded.add(rows)
+            if asked["complete_undecided"] >= UNDECIDED_LIMIT:
+                break
+            continue
+        if answer is not True and answer is not False:
+            raise PlacerError(f"{cell}: routability check answered {answer!r}, not True, False or None")
+        if answer:
+            found = leaf
+            break
+        asked["complete_failed"] += 1
+        excluded.add(rows)
+
+    record["checks"] = asked
+    if not opened:
+        record["answer"] = "no placement of this width keeps the placement rule"
+    elif found:
+        record["answer"] = "placed" if not asked["complete_undecided"] else \
+            f"placed, the best of the decided placements: {asked['complete_undecided']} better ones undecided"
+    elif asked["complete_undecided"] >= UNDECIDED_LIMIT:
+        record["answer"] = f"undecided: {UNDECIDED_LIMIT} complete checks were undecided"
+    elif asked["complete"] >= check_limit:
+        record["answer"] = f"undecided: the limit of {check_limit} complete checks was reached"
+    elif asked["complete_undecided"]:
+        record["answer"] = f"undecided: {asked['complete_undecided']} complete checks were undecided, the rest unroutable"
+    else:
+        record["answer"] = "every placement of this width is unroutable"
+    return found, record

@@ -1,32 +1,89 @@
+import time
+
 from kuplace.placer.fingers import fold
+from kuplace.placer.geometry import slots as slot_positions
 from kuplace.router.catalogue import RouterError, candidates, frame, routed_nets
-from kuplace.router.model import Model, Unknown
+from kuplace.router.model import Cnf, Model, Unknown
 from kuplace.rules.placement import split_gate_columns
+
+# budget of a check on a width or a partial placement, whose undecided answer cuts nothing,
+# and of a complete placement, which an undecided answer leaves out
+PARTIAL_CONFLICTS = 2_000
+COMPLETE_CONFLICTS = 100_000
+
+
+class CellModel:
+    """The routing of one cell at one width in sites, encoded once.
+
+    The finger positions are literals of the model, so that one placement,
+    a partial one or none at all is a set of assumptions.
+    """
+
+    def __init__(self, subckt, sites, rules, names=None):
+        begin = time.process_time()
+        self.subckt = subckt
+        self.sites = sites
+        self.rules = rules
+        self.frame, self.size = frame(subckt.name, fold(subckt), sites, rules, Cnf())
+        self.nets = routed_nets(self.frame, subckt)
+        self.shapes = candidates(self.frame, self.size, self.nets)
+        self.model = Model(subckt.name, self.frame, self.shapes, rules, names)
+        self.build_s = round(time.process_time() - begin, 3)
+
+    @property
+    def count(self):
+        return self.frame.count
+
+    def assumptions(self, rows, complete=True):
+        """Literals of a placement, None when it does not fit in this width."""
+        return self.frame.places.assumptions(rows, complete)
+
+    def routable(self, rows=None, complete=True, conflicts=None):
+        assumptions = [] if rows is None else self.assumptions(rows, complete)
+        if assumptions is None:
+            return False
+        return self.model.routable(assumptions, conflicts)
+
+    def summary(self):
+        checker = self.model.checker()
+        return {"sites": self.sites, "slots": self.count, "candidate_shapes": len(self.shapes),
+                "device_shapes": len(self.frame.present), "variables": checker.variables,
+                "clauses": checker.clauses, "flow_variables": self.model.flows, "build_cpu_s": self.build_s,
+                "load_cpu_s": checker.load_s}
 
 
 class Routing:
-    """The routing of one placement: its frame, shapes, chosen nets and solver figures."""
+    """The routing of one placement: the cell's model under the placement's literals."""
 
-    def __init__(self, subckt, rows, sites, rules):
-        self.subckt = subckt
+    def __init__(self, subckt, rows, sites, rules, cell=None):
         by_fet = {}
         for finger in fold(subckt):
             by_fet.setdefault(finger.fet, finger)
         split = split_gate_columns(rows, by_fet, 1)
         if split:
             raise RouterError(f"{subckt.name}: columns {', '.join(map(str, split))} hold two gate nets beside no empty slot")
-        self.frame, self.size = frame(subckt.name, rows, by_fet, sites, rules)
-        self.nets = routed_nets(self.frame, subckt)
-        self.shapes = candidates(self.frame, self.size, self.nets)
-        self.model = Model(subckt.name, self.frame.fixed, self.shapes, self.nets, rules)
+        self.subckt = subckt
+        self.rows = rows
+        self.rules = rules
+        self.cell = cell or CellModel(subckt, sites, rules)
+        self.frame = self.cell.frame
+        self.model = self.cell.model
+        self.shapes = self.cell.shapes
+        self.literals = self.cell.assumptions(rows, True)
+        if self.literals is None:
+            used = max((slot_positions(row, by_fet, 1)[-1] + 1 for row in rows if row), default=0)
+            raise RouterError(f"{subckt.name}: {used} slots do not fit in {sites} sites")
         self.chosen = None
 
     def routable(self):
-        return self.model.routable()
+        return self.model.routable(self.literals)
 
     def solve(self):
-        self.chosen = self.model.solve()
+        self.chosen = self.model.solve(self.literals)
         return self.chosen
+
+    def devices(self):
+        return self.model.devices
 
     def report(self):
         used = [self.model.shapes[name] for name in self.chosen or {}]
@@ -38,27 +95,64 @@ class Routing:
             "rule_constraints": self.model.rule_counts,
             "metal2_shapes": sum(1 for shape in used if shape.kind in ("metal2", "via")),
             "wire_nm": sum(shape.cost for shape in used if shape.kind in ("wire", "strap")),
+            "detached_shapes_dropped": len(getattr(self.model, "dropped", ())),
         }
 
 
 class RoutabilityCheck:
-    """The placer's callback: complete placements are routed as a SAT question."""
+    """The placer's callback: one model for each width, asked under each placement's literals.
 
-    partial = False
+    `begin(sites)` opens a width and asks whether any placement within it is
+    routable; a partial placement is asked whether any completion is. Those
+    two questions get a smaller budget, and an undecided answer cuts nothing.
+    A complete placement whose check is undecided is answered None, which
+    the placer neither takes nor counts as unroutable.
+    """
 
-    def __init__(self, subckt, rules, sites_of):
+    partial = True
+
+    def __init__(self, subckt, rules, partial_conflicts=PARTIAL_CONFLICTS, complete_conflicts=COMPLETE_CONFLICTS):
         self.subckt = subckt
         self.rules = rules
-        self.sites_of = sites_of
+        self.partial_conflicts = partial_conflicts
+        self.complete_conflicts = complete_conflicts
+        self.cells = {}
+        self.sites = None
         self.reports = []
+        self.tally = {}
 
-    def __call__(self, rows, complete):
-        if not complete:
-            raise RouterError(f"{self.subckt.name}: partial placements are not checked yet")
-        routing = Routing(self.subckt, rows, self.sites_of(rows), self.rules)
-        answer = routing.routable()
-        self.reports.append(routing.model.sat_report)
+    @property
+    def cell(self):
+        return self.cells[self.sites]
+
+    @property
+    def count(self):
+        return self.cell.count
+
+    def begin(self, sites):
+        self.sites = sites
+        self.cells[sites] = CellModel(self.subckt, sites, self.rules)
+        return self.ask(None, "width")
+
+    def ask(self, rows, kind):
+        complete = kind == "complete"
+        if rows is not None and self.cell.assumptions(rows, complete) is None:
+            return False
+        try:
+            answer = self.cell.routable(rows, complete, self.complete_conflicts if complete else self.partial_conflicts)
+            report = dict(self.cell.model.sat_report)
+        except Unknown:
+            # a partial placement stays in the search, a complete one is left undecided
+            answer = None if complete else True
+            report = {"answer": "unknown", "conflicts": self.complete_conflicts if complete else self.partial_conflicts}
+        report.update({"sites": self.sites, "kind": kind})
+        self.reports.append(report)
+        key = f"{kind}_{report['answer']}"
+        self.tally[key] = self.tally.get(key, 0) + 1
         return answer
 
+    def __call__(self, rows, complete):
+        return self.ask(rows, "complete" if complete else "partial")
 
-__all__ = ["Routing", "RoutabilityCheck", "RouterError", "Unknown"]
+
+__all__ = ["CellModel", "Routing", "RoutabilityCheck", "RouterError", "Unknown"]

@@ -2,7 +2,8 @@ import math
 from dataclasses import dataclass, field
 
 from kuplace import template_sg13g2 as template
-from kuplace.placer.geometry import SUPPLIES, slots as slot_positions
+from kuplace.placer.geometry import SUPPLIES, geometry
+from kuplace.router.slots import ROWS, SlotLiterals
 from kuplace.shapes import Rect, Shape
 
 
@@ -16,18 +17,23 @@ def nm(value):
 
 @dataclass
 class Frame:
-    """Fixed geometry of one placement in nm: columns, gates, Activ and gate poly."""
+    """Geometry of one cell at one width in nm, with every shape that a placement may fix.
+
+    A device shape (Activ, gate poly) is present when its literal in
+    `present` holds; those literals are functions of the finger positions.
+    """
     cell: str
     width: int
+    count: int
     columns: list
     gates: list
-    fingers: dict = field(default_factory=dict)
-    rows: tuple = ()
-    slots: tuple = ()
+    places: object = None
     fixed: list = field(default_factory=list)
+    present: dict = field(default_factory=dict)
+    hubs: dict = field(default_factory=dict)
     terminals: dict = field(default_factory=dict)
-    contact_ranges: dict = field(default_factory=dict)
-    gate_groups: dict = field(default_factory=dict)
+    attach: dict = field(default_factory=dict)
+    requires: dict = field(default_factory=dict)
 
 
 class Dimensions:
@@ -79,12 +85,19 @@ def snap(value, grid=5):
     return grid * math.floor(value / grid)
 
 
-def frame(cell, rows, fingers_by_fet, sites, rules, gap_slots=1):
+def height(size, kind, width):
+    """A finger narrower than its band sits at the rail side, so that its gate
+    runs to the gap between the bands beside no Activ of its own."""
+    width_nm = nm(width)
+    band = size.pmos if kind == "p" else size.nmos
+    return (band[1] - width_nm, band[1]) if kind == "p" else (band[0], band[0] + width_nm)
+
+
+def frame(cell, fingers, sites, rules, cnf):
     size = Dimensions(rules)
-    placed = tuple(slot_positions(row, fingers_by_fet, gap_slots) for row in rows)
-    count = max((row[-1] + 1 for row in placed if row), default=0)
+    count = geometry(rules).slots_in(sites)
     if count == 0:
-        raise RouterError(f"{cell}: a placement without fingers has nothing to route")
+        raise RouterError(f"{cell}: {sites} sites hold no slot")
     width = sites * size.site
     core = count * size.pitch + 2 * size.column_half
     margin = snap((width - core) / 2)
@@ -93,81 +106,63 @@ def frame(cell, rows, fingers_by_fet, sites, rules, gap_slots=1):
     first = margin + size.column_half
     columns = [first + index * size.pitch for index in range(count + 1)]
     gates = [first + size.half_pitch + index * size.pitch for index in range(count)]
-    result = Frame(cell, width, columns, gates, dict(fingers_by_fet), rows, placed)
+    places = SlotLiterals(cnf, fingers, count)
+    places.split_gate_rule()
+    result = Frame(cell, width, count, columns, gates, places)
 
-    # fingers of each row by slot
-    by_slot = {}
-    for kind, row, positions in zip("pn", rows, placed):
-        for (fet, flip), slot in zip(row, positions):
-            by_slot[(kind, slot)] = (fingers_by_fet[fet], flip)
+    def conditional(shape, literal):
+        if literal == -cnf.true:
+            return
+        result.fixed.append(shape)
+        result.present[shape.name] = literal
 
-    def height(finger):
-        width_nm = nm(finger.width)
-        band = size.pmos if finger.kind == "p" else size.nmos
-        # a finger narrower than its band sits at the rail side, so that its
-        # gate runs to the gap between the bands beside no Activ of its own
-        return (band[1] - width_nm, band[1]) if finger.kind == "p" else (band[0], band[0] + width_nm)
-
-    # Activ, stopping short of a shared column where the neighbour is narrower
+    # Activ of each slot and width, stopping short of a shared column where the neighbour is narrower
     short = size.extension - (size.cont_to_gate + size.cont // 2)
-    for (kind, slot), (finger, flip) in sorted(by_slot.items()):
-        low, high = height(finger)
-        left_extent = right_extent = size.column_half
-        neighbour = by_slot.get((kind, slot - 1))
-        if neighbour and neighbour[0].ends(neighbour[1])[1] == finger.ends(flip)[0] and nm(neighbour[0].width) < nm(finger.width):
-            left_extent = short
-        neighbour = by_slot.get((kind, slot + 1))
-        if neighbour and neighbour[0].ends(neighbour[1])[0] == finger.ends(flip)[1] and nm(neighbour[0].width) < nm(finger.width):
-            right_extent = short
-        activ = Rect("Activ", columns[slot] - left_extent, low, columns[slot + 1] + right_extent, high)
-        result.fixed.append(Shape(f"activ_{kind}{slot}", "activ", (activ,), ()))
-
-    # diffusion terminals and the contact range of each column
-    for (kind, slot), (finger, flip) in sorted(by_slot.items()):
-        low, high = height(finger)
-        for column, net in ((slot, finger.ends(flip)[0]), (slot + 1, finger.ends(flip)[1])):
-            key = ("diffusion", kind, column)
-            span = (low + size.cont_in_activ, high - size.cont_in_activ)
-            if key in result.contact_ranges:
-                if result.terminals[key] != net:
-                    raise RouterError(f"{cell}: column {column} of the {kind} row holds nets {result.terminals[key]} and {net}")
-                old = result.contact_ranges[key]
-                span = (max(old[0], span[0]), min(old[1], span[1]))
-            result.terminals[key] = net
-            result.contact_ranges[key] = span
+    for kind in ROWS:
+        widths = places.widths(kind)
+        for slot in range(count):
+            for width_um in widths:
+                narrower = [other for other in widths if nm(other) < nm(width_um)]
+                sides = {}
+                for side, neighbour in (("l", slot - 1), ("r", slot + 1)):
+                    if narrower and 0 <= neighbour < count:
+                        sides[side] = cnf.any_of([places.width[(kind, neighbour, other)] for other in narrower])
+                low, high = height(size, kind, width_um)
+                for left in ((0, 1) if "l" in sides else (0,)):
+                    for right in ((0, 1) if "r" in sides else (0,)):
+                        literals = [places.width[(kind, slot, width_um)]]
+                        for side, value in (("l", left), ("r", right)):
+                            if side in sides:
+                                literals.append(sides[side] if value else -sides[side])
+                        activ = Rect("Activ", columns[slot] - (short if left else size.column_half), low,
+                                     columns[slot + 1] + (short if right else size.column_half), high)
+                        conditional(Shape(f"activ_{kind}{slot}_{nm(width_um)}_{left}{right}", "activ", (activ,), ()),
+                                    cnf.all_of(literals))
 
     # gate poly, joined through the gap where both rows of a slot share the gate net
-    group_of = {}
+    upper, lower = places.gate_nets("p"), places.gate_nets("n")
     for slot in range(count):
-        upper = by_slot.get(("p", slot))
-        lower = by_slot.get(("n", slot))
         x1, x2 = gates[slot] - size.gate // 2, gates[slot] + size.gate // 2
-        if upper and lower and upper[0].gate == lower[0].gate:
-            low = height(lower[0])[0] - size.endcap
-            high = height(upper[0])[1] + size.endcap
-            group_of[("p", slot)] = group_of[("n", slot)] = ("gate", slot, "pn")
-            result.fixed.append(Shape(f"gate_{slot}", "gate", (Rect("GatPoly", x1, low, x2, high),),
-                                      (upper[0].gate,), fixed=True, group=("gate", slot, "pn")))
-            continue
-        for kind, entry in (("p", upper), ("n", lower)):
-            if not entry:
-                continue
-            finger = entry[0]
-            low, high = height(finger)
-            if kind == "p":
-                low, high = size.pmos[0] - size.endcap, high + size.endcap
-            else:
-                low, high = low - size.endcap, size.nmos[1] + size.endcap
-            group_of[(kind, slot)] = ("gate", slot, kind)
-            result.fixed.append(Shape(f"gate_{kind}{slot}", "gate", (Rect("GatPoly", x1, low, x2, high),),
-                                      (finger.gate,), fixed=True, group=("gate", slot, kind)))
-    for (kind, slot), group in group_of.items():
-        result.gate_groups.setdefault(group, {"net": by_slot[(kind, slot)][0].gate, "members": []})
-        result.gate_groups[group]["members"].append((kind, slot))
+        for net in sorted(set(upper) | set(lower)):
+            p = places.gate.get(("p", slot, net), -cnf.true)
+            n = places.gate.get(("n", slot, net), -cnf.true)
+            for part, literal, low, high in (
+                    ("pn", cnf.all_of([p, n]), size.nmos[0] - size.endcap, size.pmos[1] + size.endcap),
+                    ("p", cnf.all_of([p, -n]), size.pmos[0] - size.endcap, size.pmos[1] + size.endcap),
+                    ("n", cnf.all_of([n, -p]), size.nmos[0] - size.endcap, size.nmos[1] + size.endcap)):
+                conditional(Shape(f"gate_{part}{slot}_{net}", "gate", (Rect("GatPoly", x1, low, x2, high),), (net,),
+                                  fixed=True, group=("gate", slot, part)), literal)
 
     # rails
     result.fixed.append(Shape("rail_VSS", "rail", (Rect("Metal1", 0, size.vss[0], width, size.vss[1]),), ("VSS",), fixed=True))
     result.fixed.append(Shape("rail_VDD", "rail", (Rect("Metal1", 0, size.vdd[0], width, size.vdd[1]),), ("VDD",), fixed=True))
+
+    # diffusion of each column, a node of the flow that carries the column's net
+    for kind in ROWS:
+        for column in range(count + 1):
+            nets = places.column_nets(kind, column)
+            if nets:
+                result.hubs[(kind, column)] = {net: places.column[(kind, column, net)] for net in nets}
     return result, size
 
 
@@ -180,31 +175,38 @@ VIA_COST = 2000
 
 
 def routed_nets(frame, subckt):
-    """Terminals of every net that needs wiring: diffusion columns, gate groups, pins and rails."""
+    """Terminals of every net that needs wiring: finger ends and gates, pins and rails.
+
+    The root terminal of a net comes first: its rail, else the first finger
+    terminal by name.
+    """
+    places = frame.places
     terminals = {}
-    for key, net in frame.terminals.items():
-        terminals.setdefault(net, []).append(key)
-    for group, entry in frame.gate_groups.items():
-        terminals.setdefault(entry["net"], []).append(group)
+    for fid in places.fingers:
+        finger = places.by_fet[fid[0]]
+        for end, net in (("source", finger.source), ("drain", finger.drain), ("gate", finger.gate)):
+            terminals.setdefault(net, []).append((end, fid))
     for port in subckt.ports:
         if port in SUPPLIES:
             terminals.setdefault(port, []).append(("rail", port))
         else:
             terminals.setdefault(port, []).append(("pin", port))
-    ends = {}
-    for finger in frame.fingers.values():
-        for net in (finger.gate, finger.source, finger.drain):
-            ends[net] = ends.get(net, 0) + 1
     for net, keys in terminals.items():
-        if net not in SUPPLIES and not any(key[0] in ("diffusion", "gate") for key in keys):
+        devices = [key for key in keys if key[0] in ("source", "drain", "gate")]
+        if net not in SUPPLIES and not devices:
             raise RouterError(f"{frame.cell}: net {net} reaches no device")
-        if net not in SUPPLIES and net not in subckt.ports and ends.get(net, 0) < 2:
+        if net not in SUPPLIES and net not in subckt.ports and len(devices) < 2:
             raise RouterError(f"{frame.cell}: net {net} has one terminal")
-    return {net: sorted(keys, key=str) for net, keys in sorted(terminals.items()) if len(keys) > 1}
+    # a pin joins every pad of its net, so it may not be the root, through which each path would pass
+    order = lambda key: ({"rail": 0, "pin": 2}.get(key[0], 1), str(key))
+    frame.terminals = {net: sorted(keys, key=order) for net, keys in sorted(terminals.items()) if len(keys) > 1}
+    return frame.terminals
 
 
 def candidates(frame, size, nets):
     shapes = []
+    places = frame.places
+    cnf = places.cnf
     routed = tuple(sorted(nets))
     signals = tuple(net for net in routed if net not in SUPPLIES)
     width = frame.width
@@ -213,40 +215,56 @@ def candidates(frame, size, nets):
     keep_metal2 = size.metal2_space // 2
     half = size.metal // 2
 
-    # contact stacks
-    for key, net in sorted(frame.terminals.items(), key=str):
-        if net not in nets or key not in nets[net]:
-            continue
-        _, kind, column = key
-        low, high = frame.contact_ranges[key]
-        pitch = size.cont + size.cont_space
-        most = (high - low - size.cont) // pitch + 1 if high - low >= size.cont else 0
-        if most < 1:
-            raise RouterError(f"{frame.cell}: column {column} of the {kind} row holds no contact")
-        x = frame.columns[column]
-        seen = set()
-        for count in range(1, most + 1):
-            for start in (low, high - size.cont - (count - 1) * pitch):
-                if start in seen:
-                    continue
-                seen.add(start)
+    def require(name, net, literals):
+        frame.requires.setdefault((name, net), []).extend(literals)
+
+    # contact stacks of each column, inside the contact range of every finger width beside it
+    pitch = size.cont + size.cont_space
+    for kind in ROWS:
+        widths = places.widths(kind)
+        ranges = {}
+        for width_um in widths:
+            low, high = height(size, kind, width_um)
+            ranges[width_um] = (low + size.cont_in_activ, high - size.cont_in_activ)
+        options = []
+        for low, high in ranges.values():
+            most = (high - low - size.cont) // pitch + 1 if high - low >= size.cont else 0
+            for number in range(1, most + 1):
+                for start in (low, high - size.cont - (number - 1) * pitch):
+                    if (number, start) not in options:
+                        options.append((number, start))
+        if not options:
+            raise RouterError(f"{frame.cell}: the {kind} row holds no contact")
+        most = max(number for number, _ in options)
+        for column in range(frame.count + 1):
+            column_nets = [net for net in places.column_nets(kind, column) if net in nets]
+            if not column_nets:
+                continue
+            x = frame.columns[column]
+            for number, start in sorted(options):
+                end = start + (number - 1) * pitch + size.cont
                 conts = tuple(Rect("Cont", x - size.cont // 2, start + index * pitch,
-                                   x + size.cont // 2, start + index * pitch + size.cont) for index in range(count))
-                metal = Rect("Metal1", x - half, start - size.metal_endcap, x + half,
-                             conts[-1].y2 + size.metal_endcap)
-                shapes.append(Shape(f"stack_{kind}{column}_{count}_{start}", "stack", conts + (metal,), (net,),
-                                    terminal=key, group=("stack", kind, column),
-                                    cost=(most - count) * CONTACT_COST))
+                                   x + size.cont // 2, start + index * pitch + size.cont) for index in range(number))
+                metal = Rect("Metal1", x - half, start - size.metal_endcap, x + half, end + size.metal_endcap)
+                name = f"stack_{kind}{column}_{number}_{start}"
+                shapes.append(Shape(name, "stack", conts + (metal,), tuple(column_nets),
+                                    terminal=("hub", kind, column), group=("stack", kind, column),
+                                    cost=(most - number) * CONTACT_COST))
+                narrow = [width_um for width_um, (low, high) in ranges.items() if start < low or end > high]
+                for slot in (column - 1, column):
+                    if 0 <= slot < frame.count:
+                        require(name, None, [-places.width[(kind, slot, width_um)] for width_um in narrow])
+                for net in column_nets:
+                    require(name, net, [places.column[(kind, column, net)]])
 
     # gate contacts on a poly head, at the gate or offset to either side
     head = size.cont // 2 + size.cont_in_poly
     y = size.head_y
-    for group, entry in sorted(frame.gate_groups.items(), key=str):
-        if entry["net"] not in nets:
+    for kind in ROWS:
+        gate_nets = [net for net in places.gate_nets(kind) if net in nets]
+        if not gate_nets:
             continue
-        # a gate line that runs through the gap needs its heads once
-        members = entry["members"][:1] if group[2] == "pn" else entry["members"]
-        for kind, slot in members:
+        for slot in range(frame.count):
             gate = frame.gates[slot]
             for step in range(-2, 3):
                 x = gate + step * size.half_pitch
@@ -261,29 +279,28 @@ def candidates(frame, size, nets):
                     poly.append(Rect("GatPoly", gate - size.gate // 2, size.nmos[1] + size.endcap, gate + size.gate // 2, y + head))
                 cont = Rect("Cont", x - size.cont // 2, y - size.cont // 2, x + size.cont // 2, y + size.cont // 2)
                 pad = Rect("Metal1", x - half, cont.y1 - size.metal_endcap, x + half, cont.y2 + size.metal_endcap)
-                shapes.append(Shape(f"head_{kind}{slot}_{step:+d}", "head", tuple(poly) + (cont, pad), (entry["net"],),
+                name = f"head_{kind}{slot}_{step:+d}"
+                shapes.append(Shape(name, "head", tuple(poly) + (cont, pad), tuple(gate_nets),
                                     cost=HEAD_COST + abs(step) * size.half_pitch // 4))
+                for net in gate_nets:
+                    require(name, net, [places.gate[(kind, slot, net)]])
 
     # poly bars between neighbouring gates of one net in one row
-    groups = sorted(frame.gate_groups.items(), key=str)
-    for first, first_entry in groups:
-        for second, second_entry in groups:
-            if first_entry["net"] != second_entry["net"] or first_entry["net"] not in nets or first >= second:
-                continue
-            for kind, slot in first_entry["members"]:
-                if (kind, slot + 1) not in second_entry["members"] and (kind, slot - 1) not in second_entry["members"]:
-                    continue
-                other = slot + 1 if (kind, slot + 1) in second_entry["members"] else slot - 1
-                x1 = frame.gates[min(slot, other)] - size.gate // 2
-                x2 = frame.gates[max(slot, other)] + size.gate // 2
-                if kind == "p":
-                    y2 = size.pmos[0] - size.poly_to_activ
-                    bar = Rect("GatPoly", x1, y2 - size.poly, x2, y2)
-                else:
-                    y1 = size.nmos[1] + size.poly_to_activ
-                    bar = Rect("GatPoly", x1, y1, x2, y1 + size.poly)
-                shapes.append(Shape(f"bar_{kind}{min(slot, other)}", "bar", (bar,), (first_entry["net"],),
-                                    cost=x2 - x1))
+    for kind in ROWS:
+        gate_nets = [net for net in places.gate_nets(kind) if net in nets]
+        for slot in range(frame.count - 1):
+            x1 = frame.gates[slot] - size.gate // 2
+            x2 = frame.gates[slot + 1] + size.gate // 2
+            if kind == "p":
+                y2 = size.pmos[0] - size.poly_to_activ
+                bar = Rect("GatPoly", x1, y2 - size.poly, x2, y2)
+            else:
+                y1 = size.nmos[1] + size.poly_to_activ
+                bar = Rect("GatPoly", x1, y1, x2, y1 + size.poly)
+            name = f"bar_{kind}{slot}"
+            shapes.append(Shape(name, "bar", (bar,), tuple(gate_nets), cost=x2 - x1))
+            for net in gate_nets:
+                require(name, net, [places.gate[(kind, slot, net)], places.gate[(kind, slot + 1, net)]])
 
     # Metal1 grid on the columns and gates, rows every half track
     xs = sorted(set(frame.columns) | set(frame.gates))
@@ -334,4 +351,48 @@ def candidates(frame, size, nets):
             shapes.append(Shape(f"m2_{x}_{low}", "metal2", (Rect("Metal2", x - size.metal2 // 2, low - enclosure,
                                                                  x + size.metal2 // 2, high + enclosure),),
                                 routed, cost=(high - low) * METAL2_WEIGHT))
+
+    # Metal2 across the preferred direction, between neighbouring vias of one track row
+    enclosure = via + size.metal2_endcap
+    columns2 = [x for x in tracks_x if x - size.metal2 // 2 >= keep_metal2 and x + size.metal2 // 2 <= width - keep_metal2]
+    for y in tracks_y:
+        for left, right in zip(columns2, columns2[1:]):
+            shapes.append(Shape(f"m2h_{left}_{y}", "metal2", (Rect("Metal2", left - enclosure, y - size.metal2 // 2,
+                                                                   right + enclosure, y + size.metal2 // 2),),
+                                routed, cost=(right - left) * METAL2_WEIGHT))
+    attach(frame, shapes)
     return shapes
+
+
+def attach(frame, shapes):
+    """Nodes that each terminal joins, with the literal under which it joins them."""
+    places = frame.places
+    cnf = places.cnf
+    for net, keys in frame.terminals.items():
+        for key in keys:
+            found = []
+            if key[0] == "rail":
+                found = [(f"rail_{net}", cnf.true)]
+            elif key[0] == "pin":
+                found = [(shape.name, cnf.true) for shape in shapes if shape.kind == "pad" and net in shape.nets]
+            elif key[0] in ("source", "drain"):
+                fid = key[1]
+                kind = places.kind[fid]
+                finger = places.by_fet[fid[0]]
+                for slot in range(frame.count):
+                    for flip in (0, 1):
+                        column = slot + (1 - flip if key[0] == "drain" else flip)
+                        if (kind, column) in frame.hubs:
+                            found.append((("hub", kind, column), places.x[(fid, slot, flip)]))
+            else:
+                fid = key[1]
+                kind = places.kind[fid]
+                for slot in range(frame.count):
+                    at = cnf.any_of([places.x[(fid, slot, flip)] for flip in (0, 1)])
+                    for part in ("pn", kind):
+                        name = f"gate_{part}{slot}_{net}"
+                        if name in frame.present:
+                            found.append((name, at))
+            if not found:
+                raise RouterError(f"{frame.cell}: terminal {key} of net {net} lies on no shape")
+            frame.attach[key] = found

@@ -9,7 +9,7 @@ from kuplace.shapes import CONDUCTORS, Index, connected
 from kuplace.rules.functions import ENCLOSURES, REGISTRY, Exclusive, Forbid, NeedsAny
 
 # limits by count, never by seconds
-SAT_CONFLICTS = 200_000
+SAT_CONFLICTS = 500_000
 CP_CONFLICTS = 200_000
 CP_WORK = 60.0
 SEED = 1
@@ -66,6 +66,7 @@ class Cnf:
         self.clauses = []
         self.groups = []
         self.balances = []
+        self.defined = {}
         self.true = self.new()
         self.clauses.append([self.true])
 
@@ -80,6 +81,28 @@ class Cnf:
         if not clause:
             raise RouterError("an empty clause: fixed shapes break a constraint")
         self.clauses.append(clause)
+
+    def any_of(self, literals):
+        """A literal that holds exactly when one of the literals holds."""
+        literals = [literal for literal in literals if literal != -self.true]
+        if self.true in literals:
+            return self.true
+        if not literals:
+            return -self.true
+        if len(literals) == 1:
+            return literals[0]
+        key = ("or",) + tuple(sorted(set(literals)))
+        if key not in self.defined:
+            result = self.new()
+            self.clauses.append([-result] + list(literals))
+            for literal in literals:
+                self.clauses.append([result, -literal])
+            self.defined[key] = result
+        return self.defined[key]
+
+    def all_of(self, literals):
+        """A literal that holds exactly when every one of the literals holds."""
+        return -self.any_of([-literal for literal in literals])
 
     def at_most_one(self, literals):
         literals = [literal for literal in literals if literal != -self.true]
@@ -114,15 +137,17 @@ class Cnf:
 
 
 class Model:
-    """Routing of one placement as clauses over shape, net and flow literals."""
+    """Routing of one cell at one width as clauses over placement, shape, net and flow literals."""
 
-    def __init__(self, cell, fixed, shapes, nets, rules, names=None):
+    def __init__(self, cell, frame, shapes, rules, names=None):
         self.cell = cell
-        self.nets = nets
-        self.shapes = {shape.name: shape for shape in list(fixed) + list(shapes)}
-        if len(self.shapes) != len(fixed) + len(shapes):
+        self.frame = frame
+        self.nets = frame.terminals
+        self.present = frame.present
+        self.shapes = {shape.name: shape for shape in list(frame.fixed) + list(shapes)}
+        if len(self.shapes) != len(frame.fixed) + len(shapes):
             raise RouterError(f"{cell}: two shapes share a name")
-        self.cnf = Cnf()
+        self.cnf = frame.places.cnf
         self.net_of = {}
         self.active = {}
         self.flows = 0
@@ -134,11 +159,18 @@ class Model:
     # literals
     def literal(self, shape, net):
         if shape.fixed:
-            return self.cnf.true if net in shape.nets else -self.cnf.true
+            if net not in shape.nets:
+                return -self.cnf.true
+            return self.present.get(shape.name, self.cnf.true)
         return self.net_of.get((shape.name, net), -self.cnf.true)
 
     def on(self, shape):
-        return self.cnf.true if shape.fixed else self.active[shape.name]
+        if shape.fixed:
+            return self.present.get(shape.name, self.cnf.true)
+        return self.active[shape.name]
+
+    def always(self, shape):
+        return shape.fixed and shape.name not in self.present
 
     def build_shapes(self):
         routed = set(self.nets)
@@ -164,6 +196,17 @@ class Model:
         for members in groups.values():
             self.cnf.at_most_one(members)
 
+        # shapes that only some placements allow
+        for (name, net), literals in sorted(self.frame.requires.items(), key=str):
+            if net is None:
+                condition = self.active[name]
+            elif (name, net) in self.net_of:
+                condition = self.net_of[(name, net)]
+            else:
+                continue
+            for literal in literals:
+                self.cnf.add([-condition, literal])
+
     def conductors(self, shape):
         return [layer for layer in CONDUCTORS if shape.on(layer)]
 
@@ -178,7 +221,7 @@ class Model:
                 if connected(first, second, layer):
                     touching.add((order[first.name], order[second.name]))
         for first, second in ((drawn[a], drawn[b]) for a, b in sorted(touching)):
-            if first.fixed and second.fixed:
+            if self.always(first) and self.always(second):
                 continue
             self.links.append((first, second))
             either = sorted(set(first.nets) | set(second.nets))
@@ -196,12 +239,12 @@ class Model:
             self.rule_counts[constraint.rule] = self.rule_counts.get(constraint.rule, 0) + 1
             if isinstance(constraint, Forbid):
                 shape = self.shapes[constraint.shape]
-                if shape.fixed:
+                if self.always(shape):
                     raise RouterError(f"{self.cell}: fixed shape {shape.name} breaks {constraint.rule}")
                 self.cnf.add([-self.on(shape)])
             elif isinstance(constraint, Exclusive):
                 first, second = self.shapes[constraint.first], self.shapes[constraint.second]
-                if first.fixed and second.fixed and not constraint.unless:
+                if self.always(first) and self.always(second) and not constraint.unless:
                     raise RouterError(f"{self.cell}: fixed shapes {first.name} and {second.name} break {constraint.rule}")
                 self.cnf.add([-self.on(first), -self.on(second)] + [self.on(self.shapes[name]) for name in constraint.unless])
             elif isinstance(constraint, NeedsAny):
@@ -209,52 +252,53 @@ class Model:
                 given = [-self.on(self.shapes[name]) for name in constraint.given]
                 self.cnf.add([-self.on(shape)] + given + [self.on(self.shapes[name]) for name in constraint.others])
 
-    def terminal_nodes(self, net, key):
-        """Shapes that reach a terminal; a terminal is a node of its own joined to them."""
-        if key[0] == "diffusion":
-            return [shape for shape in self.shapes.values() if shape.terminal == key]
-        if key[0] == "pin":
-            return [shape for shape in self.shapes.values() if shape.kind == "pad" and net in shape.nets]
-        if key[0] == "rail":
-            return [self.shapes[f"rail_{key[1]}"]]
-        return [shape for shape in self.shapes.values() if shape.kind == "gate" and shape.group == key]
-
     def build_flow(self):
+        true = self.cnf.true
         for net, terminals in self.nets.items():
-            nodes = {}
             edges = []
             for first, second in self.links:
                 if net in first.nets and net in second.nets:
-                    edges.append((first.name, second.name))
+                    edges.append((first.name, second.name, true))
+            # each column's diffusion joins the stacks on it
+            for shape in self.shapes.values():
+                if shape.kind == "stack" and net in shape.nets:
+                    edges.append((shape.terminal, shape.name, true))
             for key in terminals:
-                reached = self.terminal_nodes(net, key)
-                if not reached:
-                    raise RouterError(f"{self.cell}: terminal {key} of net {net} lies on no shape")
-                for shape in reached:
-                    edges.append((key, shape.name))
+                for node, condition in self.frame.attach[key]:
+                    edges.append((key, node, condition))
             root = terminals[0]
             for sink in terminals[1:]:
                 self.commodity(net, root, sink, edges)
 
     def node_literal(self, net, node):
         if isinstance(node, tuple):
+            if node[0] == "hub":
+                return self.frame.hubs.get(node[1:], {}).get(net, -self.cnf.true)
             return self.cnf.true
         return self.literal(self.shapes[node], net)
 
     def commodity(self, net, source, sink, edges):
         incoming, outgoing = {}, {}
-        for first, second in edges:
+        blocked = -self.cnf.true
+        for first, second, condition in edges:
+            if condition == blocked:
+                continue
             for tail, head in ((first, second), (second, first)):
                 if head == source or tail == sink:
                     continue
-                if isinstance(tail, tuple) and tail not in (source, sink):
+                # terminals are ends of a path, never a way through
+                if isinstance(tail, tuple) and tail[0] != "hub" and tail not in (source, sink):
                     continue
-                if isinstance(head, tuple) and head not in (source, sink):
+                if isinstance(head, tuple) and head[0] != "hub" and head not in (source, sink):
+                    continue
+                literals = [self.node_literal(net, tail), self.node_literal(net, head), condition]
+                if blocked in literals:
                     continue
                 flow = self.cnf.new()
                 self.flows += 1
-                self.cnf.add([-flow, self.node_literal(net, tail)])
-                self.cnf.add([-flow, self.node_literal(net, head)])
+                for literal in literals:
+                    if literal != self.cnf.true:
+                        self.cnf.add([-flow, literal])
                 outgoing.setdefault(tail, []).append(flow)
                 incoming.setdefault(head, []).append(flow)
         if not outgoing.get(source) or not incoming.get(sink):
@@ -270,13 +314,17 @@ class Model:
             self.cnf.balance(incoming.get(node, []), outgoing.get(node, []))
 
     # solving
-    def routable(self, conflicts=None):
-        clauses, count = self.cnf.encoded()
-        answer, self.sat_report = decide(self.cell, clauses, count, conflicts or SAT_CONFLICTS)
+    def checker(self):
+        if getattr(self, "incremental", None) is None:
+            self.incremental = Incremental(self.cell, self.cnf)
+        return self.incremental
+
+    def routable(self, assumptions=(), conflicts=None):
+        answer, self.sat_report = self.checker().check(list(assumptions), conflicts or SAT_CONFLICTS)
         self.sat_model = self.sat_report.pop("model")
         return answer
 
-    def solve(self, conflicts=CP_CONFLICTS, work=CP_WORK, seed=SEED):
+    def solve(self, assumptions=(), conflicts=CP_CONFLICTS, work=CP_WORK, seed=SEED):
         """Least wire length and Metal2 by CP-SAT; returns the active shapes with their nets."""
         model = cp_model.CpModel()
         variables = [None] + [model.NewBoolVar(f"v{index}") for index in range(1, self.cnf.count + 1)]
@@ -293,6 +341,8 @@ class Model:
                 model.AddBoolOr([lit(-flow)] + [lit(literal) for literal in out])
             for flow in out:
                 model.AddBoolOr([lit(-flow)] + [lit(literal) for literal in into])
+        for literal in assumptions:
+            model.AddBoolOr([lit(literal)])
 
         # start from the routing of the SAT check
         for literal in getattr(self, "sat_model", None) or ():
@@ -318,4 +368,59 @@ class Model:
         for (name, net), variable in self.net_of.items():
             if solver.BooleanValue(variables[variable]):
                 chosen[name] = net
-        return chosen
+        self.devices = [shape for shape in self.frame.fixed
+                        if shape.name not in self.present or solver.BooleanValue(lit(self.present[shape.name]))]
+        self.dropped = self.detached(chosen)
+        return {name: net for name, net in chosen.items() if name not in self.dropped}
+
+    def detached(self, chosen):
+        """Chosen shapes that reach no device or rail; a feasible answer may hold them, and they carry nothing."""
+        drawn = set(chosen) | {shape.name for shape in self.devices}
+        neighbours = {}
+        for first, second in self.links:
+            if first.name in drawn and second.name in drawn:
+                neighbours.setdefault(first.name, []).append(second.name)
+                neighbours.setdefault(second.name, []).append(first.name)
+        reached = set()
+        stack = [name for name in drawn if self.shapes[name].kind in ("stack", "gate", "rail")]
+        while stack:
+            name = stack.pop()
+            if name in reached:
+                continue
+            reached.add(name)
+            stack += neighbours.get(name, [])
+        return sorted(set(chosen) - reached)
+
+
+class Incremental:
+    """Cadical195 on one cell's clauses, asked again under the literals of each placement.
+
+    Clauses learned under one placement stay for the next, as none of them
+    rests on an assumption.
+    """
+
+    def __init__(self, cell, cnf):
+        begin = time.process_time()
+        self.cell = cell
+        clauses, self.variables = cnf.encoded()
+        self.clauses = len(clauses)
+        self.solver = Cadical195(bootstrap_with=clauses)
+        self.load_s = round(time.process_time() - begin, 3)
+        self.conflicts = 0
+        self.calls = 0
+
+    def check(self, assumptions, conflicts):
+        begin = time.process_time()
+        self.solver.conf_budget(conflicts)
+        answer = self.solver.solve_limited(assumptions=assumptions)
+        total = self.solver.accum_stats().get("conflicts", 0)
+        used, self.conflicts = total - self.conflicts, total
+        self.calls += 1
+        report = {"variables": self.variables, "clauses": self.clauses, "assumptions": len(assumptions),
+                  "conflicts": used, "cpu_s": round(time.process_time() - begin, 3),
+                  "answer": {True: "routable", False: "unroutable", None: "unknown"}[answer]}
+        # solve_limited gives None when the budget runs out, which must never read as unroutable
+        if answer is None:
+            raise Unknown(f"{self.cell}: routability undecided within {conflicts} conflicts")
+        report["model"] = self.solver.get_model() if answer else None
+        return answer, report

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from kuplace.rules import load_table
-from kuplace.shapes import Index, Rect, connected, distance
+from kuplace.shapes import Index, Rect, connected, distance, touching
 
 
 @dataclass(frozen=True)
@@ -53,6 +53,28 @@ def narrow_on(layer):
     return query
 
 
+def necked(first, second, limit):
+    """Two touching rectangles whose union pinches below the width limit where they meet."""
+    across = min(first.x2, second.x2) - max(first.x1, second.x1)
+    along = min(first.y2, second.y2) - max(first.y1, second.y1)
+    return across < limit and along < limit and across * across + along * along < limit * limit
+
+
+def narrow_or_necked_on(layer):
+    """Shapes narrower than the limit, and pairs of shapes that join through a neck narrower than it."""
+    narrow = narrow_on(layer)
+
+    def query(shapes, value):
+        limit = nm(value)
+        found = narrow(shapes, value)
+        drawn = [shape for shape in shapes if shape.on(layer)]
+        for first, second in Index(drawn, layer).pairs():
+            if any(touching(a, b) and necked(a, b, limit) for a in first.on(layer) for b in second.on(layer)):
+                found.append((first, second))
+        return found
+    return query
+
+
 def exact_on(layer):
     def query(shapes, value):
         return [(shape,) for shape in shapes
@@ -63,6 +85,14 @@ def exact_on(layer):
 def forbid(name):
     def check(found, value):
         return [Forbid(found[0].name, name)]
+    return check
+
+
+def forbid_or_exclude(name):
+    def check(found, value):
+        if len(found) == 1:
+            return [Forbid(found[0].name, name)]
+        return [Exclusive(found[0].name, found[1].name, name)]
     return check
 
 
@@ -79,6 +109,16 @@ def closest(first, second, layer):
     return min(pairs, key=lambda pair: pair[0])
 
 
+def close_pairs(first, second, layer, limit, joined):
+    """Rectangles of two shapes closer than the limit: the closest pair of shapes apart, and for
+    joined shapes every pair that does not touch, which leaves a notch."""
+    if not joined:
+        gap, a, b = closest(first, second, layer)
+        return [(gap, a, b)] if gap < limit else []
+    return sorted(((distance(a, b), a, b) for a in first.on(layer) for b in second.on(layer)
+                   if not touching(a, b) and distance(a, b) < limit), key=lambda pair: pair[0])
+
+
 def close_on(layer, bridged=True):
     def query(shapes, value):
         limit = nm(value)
@@ -86,17 +126,22 @@ def close_on(layer, bridged=True):
         drawn = [shape for shape in shapes if shape.on(layer)]
         index = Index(drawn, layer, reach=(limit + 1) // 2)
         for first, second in index.pairs():
-            gap, a, b = closest(first, second, layer)
-            if gap >= limit or connected(first, second, layer):
-                continue
-            bridges = ()
-            if bridged:
-                x1, y1, x2, y2 = gap_box(a, b)
-                area = Rect(layer, x1 - 1, y1 - 1, x2 + 1, y2 + 1)
-                bridges = tuple(other for other in index.near(area) if other is not first and other is not second
-                                and any(rect.x1 <= x1 and rect.y1 <= y1 and x2 <= rect.x2 and y2 <= rect.y2
-                                        for rect in other.on(layer)))
-            found.append((first, second, bridges))
+            joined = connected(first, second, layer)
+            for gap, a, b in close_pairs(first, second, layer, limit, joined):
+                bridges = ()
+                if bridged:
+                    x1, y1, x2, y2 = gap_box(a, b)
+                    area = Rect(layer, x1 - 1, y1 - 1, x2 + 1, y2 + 1)
+
+                    def covers(shape):
+                        return any(rect.x1 <= x1 and rect.y1 <= y1 and x2 <= rect.x2 and y2 <= rect.y2
+                                   for rect in shape.on(layer))
+                    # a notch between two joined shapes is filled by either of them or by a third
+                    if joined and (covers(first) or covers(second)):
+                        continue
+                    bridges = tuple(other for other in index.near(area)
+                                    if other is not first and other is not second and covers(other))
+                found.append((first, second, bridges))
         return found
     return query
 
@@ -284,14 +329,14 @@ register("Cnt.b", close_on("Cont", bridged=False), exclusive("Cnt.b"))
 register("Cnt.c", diffusion_contacts_outside, forbid("Cnt.c"))
 register("Cnt.e", poly_contacts_near_activ, forbid("Cnt.e"))
 register("Cnt.j", poly_contacts_on_activ, forbid("Cnt.j"))
-register("Gat.a", narrow_on("GatPoly"), forbid("Gat.a"))
+register("Gat.a", narrow_or_necked_on("GatPoly"), forbid_or_exclude("Gat.a"))
 register("Gat.b", close_on("GatPoly"), exclusive("Gat.b"))
 register("Gat.c", short_endcaps, forbid("Gat.c"))
 register("Gat.d", poly_near_activ, forbid("Gat.d"))
-register("M1.a", narrow_on("Metal1"), forbid("M1.a"))
+register("M1.a", narrow_or_necked_on("Metal1"), forbid_or_exclude("M1.a"))
 register("M1.b", close_on("Metal1"), exclusive("M1.b"))
 register("M1.d", small_on("Metal1"), needs_partner("M1.d"))
-register("M2.a", narrow_on("Metal2"), forbid("M2.a"))
+register("M2.a", narrow_or_necked_on("Metal2"), forbid_or_exclude("M2.a"))
 register("M2.b", close_on("Metal2"), exclusive("M2.b"))
 register("M2.d", small_on("Metal2"), needs_partner("M2.d"))
 register("V1.a", exact_on("Via1"), forbid("V1.a"))

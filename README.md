@@ -12,7 +12,7 @@ On a fresh machine, from the repository root:
     make check    # builds the routed block, runs the kit's antenna deck on ku_antdiode_2 and the block,
                   # prints signoff/pending, runs the tests and `signoff run signoff/kuplace.toml`
 
-`make` creates a Python 3.11 virtual environment in .venv and installs the packages that pyproject.toml names, which are the ones the code imports now: klayout, and pytest and NumPy for the tests. All three were served from PyPI, so nothing is replaced. OR-Tools and a SAT solver join the list with the router and the width certificates that import them. The flow needs these tools on PATH, as the machine provides them: ngspice, Magic, Netgen, KLayout, Yosys, OpenSTA (`sta`) and `signoff`, with the kit under `$PDK_ROOT/ihp-sg13g2` (default /opt/pdk).
+`make` creates a Python 3.11 virtual environment in .venv and installs the packages that pyproject.toml names, which are the ones the code imports: klayout, OR-Tools and PySAT (python-sat), and pytest and NumPy for the tests. All were served from PyPI. PyPI holds python-sat only as pre-releases, so 1.9.dev24 is pinned. The flow needs these tools on PATH, as the machine provides them: ngspice, Magic, Netgen, KLayout, Yosys, OpenSTA (`sta`) and `signoff`, with the kit under `$PDK_ROOT/ihp-sg13g2` (default /opt/pdk).
 
 `make` writes only under build/. The committed layout scripts, LEF, Liberty and Verilog are updated from the build by `make refresh`, after a deliberate change to a generator or a cell, and the refreshed files are committed with that change. signoff's rebuilt check compares the committed views with the build, which is why `make` never overwrites them.
 
@@ -34,7 +34,7 @@ ku_decap_16 holds a PMOS capacitor (W 1.24 um, L 6.27 um) whose gate is the low 
 
 The kit ships no sg13g2_nand2_4. Wherever the project's drive 4 ring NAND is compared with the kit, sg13g2_nand2_2 stands in for it, stage for stage.
 
-kuplace.characterise has a role for logic cells, ready for the four still to be routed. It writes 5 by 5 tables of delay and output slew for every arc at both corners, on five of the seven points of the kit's own grid for the nearest kit cell, with S to X of ku_spare_mux2 split by `when` as the kit splits sg13g2_mux2_1. It also gives pin capacitance as charge over swing, internal energy and leakage for every input state, and the Verilog writer gives specify blocks from the typical tables. tests/test_characterise.py characterises the kit's extracted sg13g2_mux2_1 with it and meets the kit's Liberty within 2.5 % on the delays and slews of A0 to X at the middle point, as printed by `pytest -s tests/test_characterise.py` on the commit that added the role ("Characterisation of logic cells"). Input energy while the output holds, which the kit gives for S when A0 equals A1, is not characterised. No project cell is characterised with the role yet.
+kuplace.characterise has a role for logic cells. It writes 5 by 5 tables of delay and output slew for every arc at both corners, on five of the seven points of the kit's own grid for the nearest kit cell, with S to X of ku_spare_mux2 split by `when` as the kit splits sg13g2_mux2_1. It also gives pin capacitance as charge over swing, internal energy and leakage for every input state, and the Verilog writer gives specify blocks from the typical tables. tests/test_characterise.py characterises the kit's extracted sg13g2_mux2_1 with it and meets the kit's Liberty within 2.5 % on the delays and slews of A0 to X at the middle point, as printed by `pytest -s tests/test_characterise.py` on the commit that added the role ("Characterisation of logic cells"). Input energy while the output holds, which the kit gives for S when A0 equals A1, is not characterised. ku_spare_mux2 is the first project cell characterised with the role.
 
 ## Antenna diode
 
@@ -48,15 +48,19 @@ signoff runs no antenna rules, so `make antenna` runs the kit's antenna deck (ru
 
 ## Logic cells
 
-The logic cells are static CMOS netlists in cells/, drawn from the FET counts of the first release. Each FET gate sits on a signal, never on VDD or VSS. ku_tiehilo_1 is routed and drawn at the width below. The other widths are the placer's, on geometry and the rule for columns of two gate nets (see Placement), which routing may widen, so their area goals stay open until the cells are routed and drawn. These widths were printed by `make` on the commit that added that rule ("Placement keeps the rule for columns of two gate nets").
+The logic cells are static CMOS netlists in cells/, drawn from the FET counts of the first release. Each FET gate sits on a signal, never on VDD or VSS. ku_tiehilo_1 and ku_spare_mux2 are placed, routed and drawn at the widths below. The other widths are the placer's, on geometry and the rule for columns of two gate nets (see Placement), which routing may widen, so their area goals stay open until the cells are routed and drawn. These widths were printed by `make` on the commit that added that rule ("Placement keeps the rule for columns of two gate nets").
 
 | cell | function | FETs | fingers, PMOS + NMOS | placed width | nearest kit cells |
 |---|---|---|---|---|---|
 | ku_tiehilo_1 | HI = 1, LO = 0 | 4 | 2 + 2 | 4 sites (1.92 um), routed | sg13g2_tiehi with sg13g2_tielo (8 sites) |
-| ku_spare_mux2 | X = S ? A1 : A0 | 12 | 6 + 6 | 10 sites (diffusion bound 8) | sg13g2_mux2_1 (10 sites) |
+| ku_spare_mux2 | X = S ? A1 : A0 | 12 | 6 + 6 | 11 sites (5.28 um), routed; 10 on geometry, diffusion bound 8 | sg13g2_mux2_1 (10 sites) |
 | ku_spare_a | Y1 = !(A1 & B1), Y2 = !(A2 \| B2), Y3 = !A3 | 10 | 5 + 5 | 8 sites (diffusion bound 7) | sg13g2_nand2_1, sg13g2_nor2_1 and sg13g2_inv_1 (11 sites) |
 | ku_nand2_ro_4 | Y = !(A & B) at drive 4 | 4 | 8 + 8 | 10 sites | sg13g2_nand2_2 (6 sites) |
 | ku_inv_ro_8 | Y = !A at drive 8 | 2 | 8 + 8 | 10 sites | sg13g2_inv_8 (10 sites) |
+
+ku_spare_mux2 is routed at 11 sites, one more than sg13g2_mux2_1, so its area goal stays open in signoff/pending. Its search is the placer's with the router's checks (see Placement and Routing), made by `make search` into placements/ku_spare_mux2.json, which records every width, check and answer. At 8 and 9 sites no placement keeps the rule for columns of two gate nets. At 10 sites four complete checks ran out of their budget of 100,000 conflicts, so 10 sites is undecided, not refused. At 11 sites one better placement was undecided and the next was routable. The search took 941 s of CPU and its final routing 105 s more. Because that is too long for every build, `make` routes the committed placement again (about 5 min of SAT check and 2 min of CP-SAT), and CI does not run the search. Both points stand in signoff/pending. The routing uses 31 Metal2 shapes, vias included, where the kit's cell uses none, because CP-SAT stops at its limit with a cost far above its bound (73,444 against 800, build/route/ku_spare_mux2.json).
+
+Liberty for ku_spare_mux2 comes from its extracted netlist at both corners, with S to X split by `when`. tests/test_internal_power.py compares the internal energy of A0 to X and of S to X (when A0&!A1) at the middle table point with a second ngspice run that integrates the supply current over the edge, on the schematic and on the extracted netlist, within 2 %. The same runs give the energy of an input edge while X holds (S with A0 and A1 both high), which Liberty does not carry yet: about -0.2 fJ on the rising edge of S and 6.5 fJ on the falling edge at typical, on the schematic.
 
 ku_nand2_ro_4 has four times and ku_inv_ro_8 eight times the width of every FET of sg13g2_nand2_1 and sg13g2_inv_1. In ku_tiehilo_1, MP1 pulls HI high with its gate on LO and MN1 pulls LO low with its gate on HI. The diode-connected MP2 (on HI) and MN2 (on LO) conduct only while HI is low or LO is high, so they push the pair out of its wrong state and carry no current once it has settled. tests/test_cells.py simulates the CDL netlists with the kit's models. Every output sits on its rail for every input vector at both corners, and the tie cell comes up with HI high and LO low from all four start states at both corners, with VDD ramped in 100 ns, and from HI low and LO high with VDD held. The same tests show what the kickers do, in figures printed by `pytest -s tests/test_cells.py` on commit 10f4f8e. With VDD held and the start state HI low and LO high, HI crosses VDD/2 after 54 ps at typical and 100 ps at slow. Without MP2 and MN2 the pair leaves that state only by leakage, after 3.5 us at typical and 530 ns at slow, so it is still wrong at 2 us at typical (HI 0.052 V). Under the 100 ns ramp the pair without them is lifted out of its wrong state by coupling at both corners. The cases in which the pair without kickers was expected to stay wrong for 2 us and did not (the ramp at both corners, VDD held at slow) are kept as listed misses in signoff/pending.
 
@@ -77,30 +81,34 @@ The search is a depth-first branch and bound over the PMOS row and then the NMOS
 
 A column whose PMOS and NMOS gates are different nets needs two gate contacts, which do not fit between the bands at the contacted gate pitch. Such a column is legal only beside an empty slot, one that holds no finger in either row, into which one contact moves. kuplace/rules/placement.py holds this rule, and the placer refuses a complete placement that breaks it before any routability check, while the router refuses to route one. The rule leaves the objective as it is, so the misalignment cost still counts. It takes ku_spare_mux2 from its diffusion bound of 8 sites to 10, the width of sg13g2_mux2_1, by placement alone, and ku_spare_a from 7 sites to 8. The enumeration test checks that each enumerated optimum keeps to the rule, with code of its own, so that it is also the best placement that keeps to it.
 
-The placer takes a routability callback for partial and complete placements, which the router will fill. Until then the report says that no routability check was made. Each report in build/placement/ gives the placement, the objective, the lower bound, the nodes visited and the placements evaluated.
+Without a routability check (`python -m kuplace.placer`) the search ends there, and the report says that no check was made. With the router's check (`python -m kuplace.layout`) each width is tried in turn from the lower bound up, at most four sites above it. At each width every placement that keeps the placement rule and fits is listed and sorted by the objective. The router's model of that width is asked first whether any placement of the width is routable at all, then each listed placement in turn, its PMOS row first as a partial placement. The first placement that is routable is the best of its width, and the first width that holds one is the cell's. A PMOS row that the partial check refuses takes all its placements with it. A complete check that runs out of its budget is undecided: that placement is neither taken nor counted as unroutable, and the search goes on to the next. A width stops after 400 complete checks or 4 undecided ones, and one that stops so, or that has undecided placements and no routable one, is recorded as undecided before the next width is tried. A routable placement found after undecided ones is recorded as the best of the decided placements. Each report in build/placement/ and build/route/ gives the placement, the objective, the lower bound, the nodes visited, and for each width the placements listed, the checks made and their answers.
 
-tests/test_enumeration.py enumerates every finger order and flip of ku_tiehilo_1, ku_nand2_ro_4, ku_inv_ro_8 and eight small cases (an inverter, NAND2, NOR2 and AOI21 at drive 1 and folded at drive 2) in NumPy, with code of its own for the objective, and compares the optimum with the placer's. For ku_nand2_ro_4 that is 17,920 rows of each type and 3.2e8 pairs. The planted fault tests/faults/bound_plus_one.patch adds one to gaps1, and signoff's faults check requires the enumeration test to fail on it for ku_inv_ro_8 and ku_nand2_ro_4.
+tests/test_enumeration.py enumerates every finger order and flip of ku_tiehilo_1, ku_nand2_ro_4, ku_inv_ro_8 and eight small cases (an inverter, NAND2, NOR2 and AOI21 at drive 1 and folded at drive 2) in NumPy, with code of its own for the objective, and compares the optimum with the placer's. For ku_nand2_ro_4 that is 17,920 rows of each type and 3.2e8 pairs. The planted fault tests/faults/bound_plus_one.patch adds one to gaps1, and signoff's faults check requires the enumeration test to fail on it for ku_inv_ro_8 and ku_nand2_ro_4. Two more faults are planted on ku_spare_mux2. tests/faults/drop_m1_spacing.patch takes the checking function of M1.b out of the router, and its build routes the clean build's placement of the cell again (`python -m kuplace.layout --placement build/route/ku_spare_mux2.json`), so that signoff's drc must fail on the cell. tests/faults/swap_mux_s_a0.patch swaps the labels of S and A0 in the cell's layout script, and signoff's lvs and logic must fail on it, in two entries of the same patch.
 
 ## Routing
 
 `python -m kuplace.layout --cdl cells/NAME.cdl --out build/layout/NAME.py --report build/route/NAME.json` places a logic cell, routes the placement and writes its layout script, a generated file in the form of the physical cells' scripts. `make` runs it for ku_tiehilo_1, and `make refresh` copies the script into layout/. The report gives the placement, the routability checks and the solvers' figures.
 
-The router chooses among candidate shapes, drawn in nm on the placement's columns and rows. Each finger's Activ, the gate lines and the rails are fixed. A finger narrower than its band sits at the rail side, so that its gate line reaches the gap between the bands beside no Activ, and where a wider finger shares a column with a narrower one its Activ stops Act.c beyond its gate. The gate lines of a slot whose PMOS and NMOS gates are one net are joined through the gap.
+The router's model is built once for each cell and width. A width of W sites holds the most slots whose row fits in it, and the finger positions are literals of the model: one literal for each finger, slot and flip, with one position for each finger and at most one finger in each slot. The fingers of one FET keep their order from left to right. Every shape that a placement may fix is in the model with a literal that holds exactly when the placement draws it: each finger's Activ at each width of its row, shortened at a column that a narrower finger shares, and the gate lines of a slot, joined through the gap where both gates of the slot are one net. The rails are always there. The placement rule for columns of two gate nets is a clause of the same model, and a column's diffusion carries the one net of the fingers beside it. A finger narrower than its band sits at the rail side, so that its gate line reaches the gap between the bands beside no Activ.
 
 | shape | where it can be | rules that check it |
 |---|---|---|
-| contact stack | on every diffusion column that must be wired, from one contact to the most that fit in the narrower finger at the column, at the top or bottom of that range | Cnt.a, Cnt.b, Cnt.c, M1.c1 |
+| contact stack | on every diffusion column, from one contact to the most that fit in the widest finger of the row, at the top or bottom of the range of each finger width; a stack that leaves the range of a narrower finger beside it is refused | Cnt.a, Cnt.b, Cnt.c, M1.c1 |
 | gate contact | on a poly head (Cnt.a + 2 Cnt.d square) at y = 1.68 um, on the gate or one or two half pitches to either side, with a stem to its own gate line | Cnt.e, Cnt.j, Gat.a, Gat.b, Gat.d, M1.c1 |
 | poly bar | between neighbouring gates of one net in one row, Gat.d from the band | Gat.a, Gat.b, Gat.d |
 | Metal1 wire | vertical on the columns and gates, every half pitch, and horizontal on rows every 0.21 um from y = 0.63 to 3.15 um | M1.a, M1.b, M1.d |
 | rail strap | vertical Metal1 from a rail to the nearest row | M1.b, M1.d |
 | pin pad | Metal1 of a Via1 landing (0.21 by 0.29 um, either way round, from V1.a, V1.c and V1.c1) at a crossing of the 0.48 by 0.42 um tracks | M1.b, M1.d |
-| Metal2 | vertical on the x tracks, between the track rows | M2.a, M2.b, M2.d |
+| Metal2 | vertical on the x tracks between the track rows, and horizontal on the track rows between neighbouring vias | M2.a, M2.b, M2.d |
 | Via1 | at a track crossing, with its Metal1 and Metal2 pads | V1.a, V1.b, V1.c1, M2.c1 |
 
-Every shape that is used carries one net, and two shapes that touch carry the same one, which is how a short is refused apart from every spacing rule. The rules are applied by query and checking functions in kuplace/rules/functions.py, registered under the rules' names, with values from rules/sg13g2.py. Two shapes closer than a spacing rule that do not touch may not both be used, unless a third shape that covers the gap between them is used as well. A shape below the area rule needs one touching neighbour that brings it to the limit, or two that do together. The rules of the layers in scope that no function checks are listed in the same file with the reason, most of them met by the row template or by the construction of the shapes. Each net is wired as a multicommodity flow from one root terminal to each of its others: diffusion columns, gate lines, the rail of a supply and the pin pad of a signal. Every signal pin has a pad, so it holds a Via1 landing on the track grid, and the LEF writer refuses a pin that does not.
+Every shape that is used carries one net, and two shapes that touch carry the same one, which is how a short is refused apart from every spacing rule. The rules are applied by query and checking functions in kuplace/rules/functions.py, registered under the rules' names, with values from rules/sg13g2.py. Two shapes closer than a spacing rule that do not touch may not both be used, unless a third shape that covers the gap between them is used as well. The same holds for two shapes that join but leave a notch narrower than the spacing rule between two of their other rectangles, unless one of the two fills it. Two shapes that join through a neck narrower than the width rule (an overlap whose diagonal is below Gat.a, M1.a or M2.a) may not both be used. A shape below the area rule needs one touching neighbour that brings it to the limit, or two that do together. The rules of the layers in scope that no function checks are listed in the same file with the reason, most of them met by the row template or by the construction of the shapes. A device shape that only some placements draw enters the same constraints under its own literal, so a rule that two device shapes break together refuses that placement.
 
-Routability is a SAT question solved by Cadical195 from PySAT under a budget of 200,000 conflicts. An exhausted budget is an undecided answer, and the run fails. The placer asks it for every complete placement that would become its best, so the placement it returns is the best routable one. The chosen placement is then routed by OR-Tools CP-SAT with one worker, seed 1, 200,000 conflicts and 60 units of deterministic time, for the least cost: wire length in nm, four times that for Metal2, 2,000 for a via, 200 for a gate contact and 100 for a pad or for a contact missing from a full stack. A status other than OPTIMAL or FEASIBLE fails the run. ku_tiehilo_1 is routed to the optimum without Metal2.
+Each net is wired as a multicommodity flow from one root terminal to each of its others. The terminals are the source, drain and gate of every finger, the rail of a supply and the pin of a signal. A finger's source or drain joins the diffusion of its column under the literal of the finger's position, and the diffusion of a column joins the contact stacks on it, so two fingers that share a column need no wire between them. A gate joins the gate line of its slot. The root is the rail, or else the first finger terminal by name, and never a pin, because a pin joins every pad of its net and paths through it would leave the net in pieces. Every signal pin has a pad, so it holds a Via1 landing on the track grid, and the LEF writer refuses a pin that does not. The pad need not be clear of the cell's own Metal2, which its LEF gives as an obstruction, and on ku_spare_mux2 the cell's Metal2 comes within M2.b of the Metal2 of a via on the centre of pin A0's pad, so OpenROAD finds no access point on A0. A rule that kept Metal2 away from the pad through which each pin is reached was tried, and with it the routing of the committed placement stayed undecided within 500,000 conflicts, so it is not in the model and the cell's pin access is an open item.
+
+Routability is a SAT question for Cadical195 from PySAT, which keeps one solver for each width and asks it again under the literals of each placement, so that clauses learned on one placement serve the next. The question for a whole width (no literals) and for a partial placement (the PMOS row, with the breaks inside it empty) gets a budget of 2,000 conflicts, and an undecided answer cuts nothing. A complete placement gets 100,000 conflicts in the search. A placement given to the layout command is checked once under 500,000 conflicts, and an undecided answer there fails the run. The chosen placement is then routed by OR-Tools CP-SAT on the same model with the placement's literals fixed, with one worker, seed 1, 200,000 conflicts and 60 units of deterministic time, for the least cost: wire length in nm, four times that for Metal2, 2,000 for a via, 200 for a gate contact and 100 for a pad or for a contact missing from a full stack. A status other than OPTIMAL or FEASIBLE fails the run. A shape of the answer that reaches no device or rail carries nothing, and it is left out of the layout and counted in the report.
+
+Horizontal Metal2 runs across the kit's preferred direction for Metal2 (vertical, 0.48 um pitch), and each such wire blocks the block's Metal2 tracks that it crosses. It is in the model because, in SAT runs made while the router was written and not kept, the best placement of ku_spare_mux2 on geometry was unroutable without it at 10, 11 and 12 sites, and so was the same placement with one more empty slot after its first finger at 11 sites. It is charged as all Metal2 is.
 
 ## Figures
 
@@ -160,7 +168,7 @@ The block is a shift register of eight sg13g2_dfrbpq_1 registers with kit gates 
 | register_5 and register_6 | sg13g2_nor2_1, sg13g2_nand2_1 | B to LO, B to HI |
 | register_6 and register_7 | two sg13g2_inv_1 | none |
 
-The kit gates stand in for the NAND2, NOR2 and inverter of ku_spare_a and for ku_spare_mux2, with the same ties. When those cells are drawn, they join the register path as further stages, and the gated ring of ku_inv_ro_8 and ku_nand2_ro_4 joins with an enable input of its own.
+The kit gates stand in for the NAND2, NOR2 and inverter of ku_spare_a and for ku_spare_mux2, with the same ties. ku_spare_mux2 in place of the first sg13g2_mux2_1 stops OpenROAD's detailed router at pin access: it finds no access point on pin A0, beside which the cell's own Metal2 lies (see Routing), so the block keeps the kit's cell there and signoff's routed check stays open for ku_spare_mux2. When those cells are drawn, they join the register path as further stages, and the gated ring of ku_inv_ro_8 and ku_nand2_ro_4 joins with an enable input of its own.
 
 ### Flow settings
 

@@ -15,6 +15,32 @@ The times below come from one run of .ci/run on a clean clone of commit a3aa84c,
 | fault replays | bound_plus_one, within the signoff run above | 39 s | 5 min |
 | total | | 670 s | 53 min |
 
+That run came before ku_spare_mux2 was routed. Its routing, characterisation and two fault replays add the steps below, measured one by one on the same kind of machine, with other work on the other cores, and not yet in a whole CI run. The build routes the committed placement of ku_spare_mux2 (see below), which runs beside the other cells on the second core.
+
+| step | what it runs | measured | planned |
+|---|---|---|---|
+| build, ku_spare_mux2 | `python -m kuplace.layout --placement placements/ku_spare_mux2.json`: the model at 11 sites, one SAT check of 187,205 conflicts (285 s) and CP-SAT to its limit of 60 units (126 s), printed by the command | 7 min | 10 min |
+| build, characterisation of ku_spare_mux2 | one ngspice process for each corner on the extracted netlist, `/usr/bin/time` on `python -m kuplace.characterise` | 42 s at typ_1p20V_25C, 45 s at slow_1p08V_125C (wall) | 8 min with the other cells |
+| fault replays | `signoff run signoff/kuplace.toml --only faults` with all four entries: bound_plus_one, drop_m1_spacing (its routing with the patched router took a SAT check of 205,877 conflicts in 218 s and CP-SAT 97 s, as its build log printed, and its drc found 208 M1.b errors), swap_mux_s_a0 and swap_mux_s_a0_logic | 383 s | 12 min |
+
+## ku_spare_mux2
+
+`make search` runs the placer's whole search with the router's checks and writes placements/ku_spare_mux2.json, which records the answer of every width and check. CI does not run it. The figures are those of that file, written on the commit that added the cell.
+
+| width | nodes | searches | partial checks (refused) | complete checks (unroutable, undecided) | answer |
+|---|---|---|---|---|---|
+| 8 sites | 43 | 1 | 0 | 0 | no placement keeps the rule for columns of two gate nets |
+| 9 sites | 3,711 | 1 | 0 | 0 | the same |
+| 10 sites | 148,827 | 18 | 14 (5) | 13 (9, 4) | undecided: 4 complete checks ran out of 100,000 conflicts |
+| 11 sites | 132,172 | 16 | 13 (0) | 16 (14, 1) | placed, the best of the decided placements |
+
+Each search is the geometric branch and bound run again with the placements already asked left out, so a width's nodes are those of all its searches. The whole search took 941 s of CPU and its final CP-SAT routing 105 s.
+
+The model of one width has about 0.86 million variables and 3.6 million clauses at 10 sites and 0.99 million and 4.1 million at 11, most of them the flow of 30 commodities, and takes about 8 s to build and 7 s to load into Cadical195.
+
+Each complete check asks the solver of its width under the placement's literals. On the routable placement at 11 sites the shared solver needed 40,251 conflicts (42 s), after the checks before it. A fresh solver under the same literals needed 187,205 conflicts, and a fresh solver given the placement as unit clauses 227,755 (170 s), both on the same model. These come from the search that wrote the placement, from `python -m kuplace.layout --placement` on that placement, and from a script that loaded the model with the unit clauses, all on the model as it stood before the rule for pin access was added. The learned clauses are what make the search's checks affordable.
+
+
 The test die (10 min) is not built yet and took no time in this run. Its rows in signoff/pending stay open until it is, and this table gains a row as each step lands. The characterisation of the logic cells is not in the build yet, since none of them is routed. On ku_spare_mux2's schematic netlist one corner takes about 80 s of CPU, ku_spare_a's about 35 s, ku_nand2_ro_4's 8 s and ku_inv_ro_8's 2 s, as measured while the role was written.
 
 ## Placement
