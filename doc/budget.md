@@ -2,26 +2,28 @@
 
 CI must end within 60 minutes on a machine of two cores. .ci/run prints the time of every step as `ci: STEP took N s`, and `make check` prints the times of the tests and of the sign-off run and the 20 slowest tests, so each CI log holds its own figures.
 
-The times below come from one run of .ci/run on a clean clone of commit a3aa84c, made on 2026-12-20 on an 8-core machine of the kind that runs CI, with the run pinned to two cores by `taskset -c 0,1`, HOME set to an empty folder and the shared lock beside the clone. Other work ran on the machine's other cores at the same time. The run built five physical cells (ku_fill_16, ku_fill_3, ku_decap_16, ku_decap_32, ku_antdiode_2), placed, routed and built ku_tiehilo_1, placed the other four logic cells, built the routed block and ended SIGNOFF OPEN.
+The times below come from one run of .ci/run on a clean clone of commit 2a304ad, made on 2026-12-20 on an 8-core machine of the kind that runs CI, with the run pinned to two cores by `taskset -c 0,1`, HOME set to an empty folder and the shared lock beside the clone. Other work ran on the machine's other cores at the same time. The run built five physical cells (ku_fill_16, ku_fill_3, ku_decap_16, ku_decap_32, ku_antdiode_2), placed, routed and built ku_tiehilo_1, routed and built ku_spare_mux2 on its committed placement, placed the other three logic cells, built the routed block and ended SIGNOFF OPEN.
 
 | step | what it runs | measured | planned |
 |---|---|---|---|
-| apt | apt-get update, then make, python3.11 and python3.11-venv | 6 s | 5 min for all installs |
-| venv | the virtual environment with klayout, OR-Tools, PySAT, pytest and NumPy | 51 s | (in the installs) |
-| build | layout scripts, GDS, LEF, extraction, DC runs at two corners, Liberty and Verilog of six cells, the certificate of ku_antdiode_2, placement and routing of ku_tiehilo_1, placement of four (`make -j2 build`) | 36 s | 3 min placement and routing, 8 min characterisation |
-| routed block | `make block`: OpenROAD-flow-scripts on the block (109 s, as the target printed) and the kit's antenna deck on its GDS, then `make antenna` on ku_antdiode_2 | about 125 s, the check step less the tests and the sign-off run | 4 min |
-| tests | pytest, 648 tests, among them the timing characterisation of ku_spare_mux2's schematic at typical (82 s), the enumeration of eleven cells and cases, the router's and the rule functions' tests, the antenna deck on three diode cases, 28 start-up transients, the DC function runs of four logic cells, the bench runs, a second build in a copy of the tracked files, and the LEF of seven kit cells | 330 s | 6 min |
-| signoff run | `signoff run signoff/kuplace.toml` with its one fault replay; its routed item took 81 s beside the others | 122 s | 12 min |
-| fault replays | bound_plus_one, within the signoff run above | 39 s | 5 min |
-| total | | 670 s | 53 min |
+| apt | apt-get update, then make, python3.11 and python3.11-venv | 3 s | 5 min for all installs |
+| venv | the virtual environment with klayout, OR-Tools, PySAT, pytest and NumPy | 17 s | (in the installs) |
+| build | layout scripts, GDS, LEF, extraction, DC and timing runs at two corners, Liberty and Verilog of seven cells, the certificate of ku_antdiode_2, placement and routing of ku_tiehilo_1, routing of ku_spare_mux2, placement of three (`make -j2 build`) | 443 s | 3 min placement, 10 min routing, 8 min characterisation |
+| routed block | `make block`: OpenROAD-flow-scripts on the block (46 s, as the target printed) and the kit's antenna deck on its GDS, then `make antenna` on ku_antdiode_2 | 53 s, the check step less the tests and the sign-off run | 4 min |
+| tests | pytest, 744 tests; the slowest are the second build in a copy of the tracked files (62 s, with the routed layout scripts taken from the main build), the timing characterisation of ku_spare_mux2's schematic at typical (35 s) and the second simulation of internal energy on both netlists (30 s) | 283 s | 6 min |
+| signoff run | `signoff run signoff/kuplace.toml` with its four fault replays | 346 s | 12 min |
+| fault replays | bound_plus_one, drop_m1_spacing, swap_mux_s_a0 and swap_mux_s_a0_logic, within the signoff run above | 308 s | 12 min |
+| total | | 1145 s | 60 min |
 
-That run came before ku_spare_mux2 was routed. Its routing, characterisation and two fault replays add the steps below, measured one by one on the same kind of machine, with other work on the other cores, and not yet in a whole CI run. The build routes the committed placement of ku_spare_mux2 (see below), which runs beside the other cells on the second core.
+The test die (10 min) is not built yet and took no time in this run. Its rows in signoff/pending stay open until it is, and this table gains a row as each step lands.
+
+The steps of ku_spare_mux2 were also measured one by one on the same kind of machine, with other work on the other cores.
 
 | step | what it runs | measured | planned |
 |---|---|---|---|
 | build, ku_spare_mux2 | `python -m kuplace.layout --placement placements/ku_spare_mux2.json`: the model at 11 sites, one SAT check of 187,205 conflicts (285 s) and CP-SAT to its limit of 60 units (126 s), printed by the command | 7 min | 10 min |
 | build, characterisation of ku_spare_mux2 | one ngspice process for each corner on the extracted netlist, `/usr/bin/time` on `python -m kuplace.characterise` | 42 s at typ_1p20V_25C, 45 s at slow_1p08V_125C (wall) | 8 min with the other cells |
-| fault replays | `signoff run signoff/kuplace.toml --only faults` with all four entries: bound_plus_one, drop_m1_spacing (its routing with the patched router took a SAT check of 205,877 conflicts in 218 s and CP-SAT 97 s, as its build log printed, and its drc found 208 M1.b errors), swap_mux_s_a0 and swap_mux_s_a0_logic | 383 s | 12 min |
+| fault replays | `signoff run signoff/kuplace.toml --only faults` with all four entries; drop_m1_spacing's routing with the patched router took a SAT check of 205,877 conflicts in 218 s and CP-SAT 97 s, as its build log printed, and its drc found 208 M1.b errors | 383 s | 12 min |
 
 ## ku_spare_mux2
 
@@ -41,11 +43,11 @@ The model of one width has about 0.86 million variables and 3.6 million clauses 
 Each complete check asks the solver of its width under the placement's literals. On the routable placement at 11 sites the shared solver needed 40,251 conflicts (42 s), after the checks before it. A fresh solver under the same literals needed 187,205 conflicts, and a fresh solver given the placement as unit clauses 227,755 (170 s), both on the same model. These come from the search that wrote the placement, from `python -m kuplace.layout --placement` on that placement, and from a script that loaded the model with the unit clauses, all on the model as it stood before the rule for pin access was added. The learned clauses are what make the search's checks affordable.
 
 
-The test die (10 min) is not built yet and took no time in this run. Its rows in signoff/pending stay open until it is, and this table gains a row as each step lands. The characterisation of the logic cells is not in the build yet, since none of them is routed. On ku_spare_mux2's schematic netlist one corner takes about 80 s of CPU, ku_spare_a's about 35 s, ku_nand2_ro_4's 8 s and ku_inv_ro_8's 2 s, as measured while the role was written.
+Of the logic cells only ku_spare_mux2 is characterised in the build. On the schematic netlists, one corner of ku_spare_a takes about 35 s of CPU, ku_nand2_ro_4's 8 s and ku_inv_ro_8's 2 s, as measured while the role was written.
 
 ## Placement
 
-The figures of this section and the next come from the run on commit adf2a26, which the previous version of this file described: the same clean clone, two cores and empty HOME, with 464 tests in 97 s, a sign-off run of 49 s and a total of 199 s. The enumeration test enumerates every pair of a PMOS and an NMOS row of the cells with six FETs or fewer and places each again on geometry alone. Its time for a cell is the pytest duration of that cell's case, which holds both the enumeration and the placement. The build places ku_tiehilo_1 with routability checks (below) and the other four on geometry alone. The two cells of more than six FETs are not enumerated. Their pair counts are given for scale.
+The figures of this section and the next come from the run on commit adf2a26, which an earlier version of this file described, before the router's model was built once for each width: the same clean clone, two cores and empty HOME, with 464 tests in 97 s, a sign-off run of 49 s and a total of 199 s. The enumeration test enumerates every pair of a PMOS and an NMOS row of the cells with six FETs or fewer and places each again on geometry alone. Its time for a cell is the pytest duration of that cell's case, which holds both the enumeration and the placement. The build places ku_tiehilo_1 with routability checks (below) and the other four on geometry alone. The two cells of more than six FETs are not enumerated. Their pair counts are given for scale.
 
 | cell | FETs | fingers | rows of each type | pairs | nodes visited | placements evaluated | placer CPU in the build | enumeration test |
 |---|---|---|---|---|---|---|---|---|
