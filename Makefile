@@ -48,7 +48,7 @@ kuplace/template_sg13g2.py: kuplace/template.py | $(VENV)/.done
 	$(PY) -m kuplace.template --read --out $@
 
 # placement of the logic cells that are not routed yet, on geometry alone
-build/placement/%.json: cells/%.cdl $(wildcard kuplace/placer/*.py) kuplace/netlist.py kuplace/template_sg13g2.py rules/sg13g2.py | $(VENV)/.done
+build/placement/%.json: cells/%.cdl $(wildcard kuplace/placer/*.py) kuplace/geometry.py kuplace/netlist.py kuplace/template_sg13g2.py rules/sg13g2.py | $(VENV)/.done
 	$(PY) -m kuplace.placer --cdl $< --out $@
 
 # layout scripts and GDS
@@ -58,7 +58,7 @@ $(PHYSICAL:%=build/layout/%.py) &: kuplace/physical.py kuplace/template_sg13g2.p
 build/layout/ku_antdiode_2.py build/certificates/ku_antdiode_2.json &: cells/ku_antdiode_2.cdl kuplace/antdiode.py kuplace/rules/functions.py kuplace/shapes.py kuplace/physical.py kuplace/template_sg13g2.py rules/sg13g2.py | $(VENV)/.done
 	$(PY) -m kuplace.antdiode --cdl $< --out build/layout/ku_antdiode_2.py --certificate build/certificates/ku_antdiode_2.json
 
-ROUTER_SOURCES := $(wildcard kuplace/placer/*.py kuplace/router/*.py kuplace/rules/*.py) kuplace/shapes.py kuplace/layout.py kuplace/physical.py kuplace/template_sg13g2.py rules/sg13g2.py
+ROUTER_SOURCES := $(wildcard kuplace/placer/*.py kuplace/router/*.py kuplace/rules/*.py) kuplace/geometry.py kuplace/shapes.py kuplace/layout.py kuplace/physical.py kuplace/template_sg13g2.py rules/sg13g2.py
 
 # cells whose search takes too long for every build route the placement that `make search` wrote
 $(SEARCHED:%=build/layout/%.py): build/layout/%.py: cells/%.cdl placements/%.json $(ROUTER_SOURCES) | $(VENV)/.done

@@ -8,7 +8,7 @@ from kuplace.netlist import SUPPLIES, NetlistError, read
 from kuplace.physical import Drawing, row_frame, script
 from kuplace.placer import PlacerError, place
 from kuplace.placer.fingers import FoldError
-from kuplace.placer.geometry import slots
+from kuplace.geometry import slots
 from kuplace.router import RoutabilityCheck, RouterError, Routing
 from kuplace.rules import RuleError, Rules
 

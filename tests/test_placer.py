@@ -9,7 +9,7 @@ from kuplace.netlist import read
 from kuplace.placer import PlacerError, place, search
 from kuplace.placer.bounds import gap_bound, gaps1, trails
 from kuplace.placer.fingers import Finger, FoldError, fold
-from kuplace.placer.geometry import GeometryError, evaluate, geometry, max_cut, misaligned, slots
+from kuplace.geometry import GeometryError, evaluate, geometry, max_cut, misaligned, slots
 from kuplace.rules import Rules
 from kuplace.rules.placement import split_gate_columns
 
@@ -81,7 +81,7 @@ def test_gap_bound_for_one_and_two_rows():
 
 # row geometry
 def test_row_width_in_sites():
-    shape = geometry()
+    shape = geometry(Rules())
     assert shape.pitch == pytest.approx(0.51)
     assert shape.gap_slots == 1
     assert shape.width(1) == pytest.approx(1.02)
@@ -149,7 +149,7 @@ def test_the_least_candidate_wins_in_both_orders(tmp_path):
 
 def test_leaf_keeps_the_lesser_of_two_in_both_orders(tmp_path):
     subckt = cdl(tmp_path, (CASES / "ku_case_nand2_1.cdl").read_text())
-    shape = geometry()
+    shape = geometry(Rules())
     finder = search.Search(subckt.name, fold(subckt), shape, 100)
     aligned = ((("MP0", 0), ("MP1", 1)), (("MN0", 1), ("MN1", 0)))
     crossed = ((("MP1", 0), ("MP0", 1)), (("MN0", 1), ("MN1", 0)))
@@ -210,7 +210,7 @@ def test_routability_check_moves_the_optimum(tmp_path):
 def test_first_routable_placement_in_objective_order_wins(tmp_path):
     subckt = read(CASES / "ku_case_nand2_1.cdl")
     best = place(subckt)
-    following = search.Search(subckt.name, fold(subckt), geometry(), 1000, cap=best.sites, excluded={best.rows}).run()
+    following = search.Search(subckt.name, fold(subckt), geometry(Rules()), 1000, cap=best.sites, excluded={best.rows}).run()
     assert following[:3] > best.objective[:3] or following[3] > best.rows
     for refused, expected in ((best.rows, following[3]), (following[3], best.rows)):
         check = Check(lambda rows, complete: not complete or rows != refused)
@@ -262,7 +262,7 @@ def test_an_answer_that_is_no_answer_fails(tmp_path):
 def test_undecided_placements_are_passed_over_and_counted(tmp_path):
     subckt = read(CASES / "ku_case_nand2_1.cdl")
     best = place(subckt)
-    following = search.Search(subckt.name, fold(subckt), geometry(), 1000, cap=best.sites, excluded={best.rows}).run()
+    following = search.Search(subckt.name, fold(subckt), geometry(Rules()), 1000, cap=best.sites, excluded={best.rows}).run()
     check = Check(lambda rows, complete: None if complete and rows == best.rows else True)
     placement = place(subckt, routable=check)
     assert placement.rows == following[3]
@@ -306,7 +306,7 @@ def test_command_fails_on_a_garbled_netlist(tmp_path):
 
 def test_pruning_compares_the_whole_objective(tmp_path):
     subckt = read(CASES / "ku_case_nand2_1.cdl")
-    finder = search.Search(subckt.name, fold(subckt), geometry(), 100)
+    finder = search.Search(subckt.name, fold(subckt), geometry(Rules()), 100)
     state = {"rows": {"p": [("MP1", 0)], "n": []}, "spans": {"Y": (0, 4), "A": (1, 1)}}
     key = ((("MP0", 0), ("MP1", 1)), (("MN0", 1), ("MN1", 0)))
     finder.best = (4, 10, 1, key)

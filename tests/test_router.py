@@ -197,7 +197,7 @@ def test_router_refuses_a_column_of_two_gate_nets(tmp_path):
 # one model for each width, asked under each placement's literals
 def listed_placements(subckt, sites):
     from kuplace.placer import search
-    from kuplace.placer.geometry import geometry
+    from kuplace.geometry import geometry
     shape = geometry(RULES)
     found = []
     while True:

@@ -7,7 +7,7 @@ from pathlib import Path
 from kuplace.netlist import NetlistError, read
 from kuplace.placer import NODE_LIMIT, PlacerError, place
 from kuplace.placer.fingers import FoldError
-from kuplace.placer.geometry import GeometryError
+from kuplace.geometry import GeometryError
 from kuplace.rules import RuleError
 
 

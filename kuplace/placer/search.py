@@ -2,7 +2,8 @@ from dataclasses import dataclass, field
 
 from kuplace.placer import bounds
 from kuplace.placer.fingers import fold
-from kuplace.placer.geometry import SUPPLIES, evaluate, geometry, max_cut, slots
+from kuplace.geometry import SUPPLIES, evaluate, geometry, max_cut, slots
+from kuplace.rules import Rules
 from kuplace.rules.placement import split_gate_columns
 
 NODE_LIMIT = 2_000_000
@@ -271,7 +272,7 @@ def place(subckt, rules=None, node_limit=NODE_LIMIT, routable=None, wider=WIDER,
     each PMOS row first as a partial placement, until one is routable, which
     is the best of the width. The first width that holds one is the cell's.
     """
-    shape = geometry(rules)
+    shape = geometry(rules or Rules())
     fingers = fold(subckt)
     search = Search(subckt.name, fingers, shape, node_limit)
     root_bound = search.root_bound

@@ -1,7 +1,7 @@
 import time
 
 from kuplace.placer.fingers import fold
-from kuplace.placer.geometry import slots as slot_positions
+from kuplace.geometry import slots as slot_positions
 from kuplace.router.catalogue import RouterError, candidates, frame, routed_nets
 from kuplace.router.model import Cnf, Model, Unknown
 from kuplace.rules.placement import split_gate_columns

@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass, field
 
 from kuplace import template_sg13g2 as template
-from kuplace.placer.geometry import SUPPLIES, geometry
+from kuplace.geometry import SUPPLIES, geometry
 from kuplace.router.slots import ROWS, SlotLiterals
 from kuplace.shapes import Rect, Shape
 

@@ -1,4 +1,4 @@
-from kuplace.placer.geometry import slots as slot_positions
+from kuplace.geometry import slots as slot_positions
 
 ROWS = ("p", "n")
 

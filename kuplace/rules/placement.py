@@ -1,4 +1,4 @@
-from kuplace.placer.geometry import slots
+from kuplace.geometry import slots
 
 
 def split_gate_columns(rows, fingers_by_fet, gap_slots, count=None):

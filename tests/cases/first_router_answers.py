@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from kuplace.netlist import read  # noqa: E402
 from kuplace.placer import place  # noqa: E402
-from kuplace.placer.geometry import geometry  # noqa: E402
+from kuplace.geometry import geometry  # noqa: E402
 from kuplace.placer.fingers import fold  # noqa: E402
 from kuplace.placer.search import Search  # noqa: E402
 from kuplace.router import CellModel, Routing  # noqa: E402

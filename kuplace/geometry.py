@@ -2,7 +2,6 @@ import math
 from dataclasses import dataclass
 
 from kuplace import template_sg13g2 as template
-from kuplace.rules import Rules
 
 SUPPLIES = ("VDD", "VSS")
 SLACK = 1e-6
@@ -38,8 +37,7 @@ class Geometry:
         return count
 
 
-def geometry(rules=None, row=template):
-    rules = rules or Rules()
+def geometry(rules, row=template):
     length = row.GATE_LENGTH
 
     # gate to gate over a shared contact, and Activ beyond the last gate
