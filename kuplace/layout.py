@@ -7,8 +7,8 @@ from pathlib import Path
 from kuplace.netlist import SUPPLIES, NetlistError, read
 from kuplace.physical import Drawing, row_frame, script
 from kuplace.placer import PlacerError, place
-from kuplace.placer.fingers import FoldError
-from kuplace.geometry import slots
+from kuplace.placer.fingers import FoldError, fold
+from kuplace.geometry import GeometryError, geometry, slots
 from kuplace.router import RoutabilityCheck, RouterError, Routing
 from kuplace.rules import RuleError, Rules
 
@@ -52,36 +52,57 @@ def drawing(routing):
 
 
 def given_placement(path):
-    """Rows and width of a placement report, or of the placement in a routing report."""
+    """Rows, given slots and width of a placement report, or of the placement in a routing report."""
     try:
         report = json.loads(Path(path).read_text())
         report = report.get("placement", report)
-        rows = []
+        rows, given = [], []
         for kind in ("pmos", "nmos"):
-            row = []
+            row, places = [], []
             for entry in report[kind]:
                 name, _, slot = entry.partition("@")
                 if not name or not slot.isdigit():
                     raise ValueError(f"entry {entry!r}")
                 row.append((name.rstrip("~"), 1 if name.endswith("~") else 0))
+                places.append((entry, int(slot)))
             rows.append(tuple(row))
+            given.append(places)
         sites = int(report["sites"])
     except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
         raise RouterError(f"{path}: not a placement report ({error})") from None
-    return tuple(rows), sites
+    return tuple(rows), given, sites
+
+
+def checked_slots(subckt, rows, given, gap_slots, path):
+    """Slots of the given rows, which must be the ones their fingers and breaks give."""
+    by_fet = {}
+    for finger in fold(subckt):
+        by_fet.setdefault(finger.fet, finger)
+
+    placed = []
+    for row, places in zip(rows, given):
+        for (fet, _), (entry, _) in zip(row, places):
+            if fet not in by_fet:
+                raise RouterError(f"{path}: entry {entry!r} names no transistor of {subckt.name}")
+        expected = slots(row, by_fet, gap_slots)
+        for (entry, slot), wanted in zip(places, expected):
+            if slot != wanted:
+                raise RouterError(f"{path}: entry {entry!r} is at slot {slot}, but its row puts it at slot {wanted}")
+        placed.append(expected)
+    return placed
 
 
 def route_given(cdl, rules, path):
     """The routing of a placement read from a report, without the placer's search."""
     subckt = read(cdl)
-    rows, sites = given_placement(path)
+    rows, given, sites = given_placement(path)
+    placed = checked_slots(subckt, rows, given, geometry(rules).gap_slots, path)
     routing = Routing(subckt, rows, sites, rules)
     if routing.routable() is not True:
         raise RouterError(f"{subckt.name}: the placement of {path} is unroutable")
     routing.solve()
     placement = {"given": str(path), "sites": sites}
-    for kind, row, places in zip(("pmos", "nmos"), rows, routing.frame.places.assumptions(rows, True) and
-                                 [slots(row, routing.frame.places.by_fet, 1) for row in rows]):
+    for kind, row, places in zip(("pmos", "nmos"), rows, placed):
         placement[kind] = [f"{fet}{'~' if flip else ''}@{slot}" for (fet, flip), slot in zip(row, places)]
     report = {"placement": placement, "routing": routing.report(), "routability_checks": [], "placement_cpu_s": 0.0}
     return drawing(routing), report
@@ -115,7 +136,7 @@ def main(argv=None):
             result, report = route_given(args.cdl, Rules(), args.placement)
         else:
             result, report = build(args.cdl, Rules())
-    except (NetlistError, FoldError, RuleError, PlacerError, RouterError, OSError) as error:
+    except (NetlistError, FoldError, GeometryError, RuleError, PlacerError, RouterError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -300,3 +300,20 @@ def test_garbled_placement_report_fails(tmp_path, text):
     assert "not a placement report" in result.stderr
     assert not out.exists()
 
+
+@pytest.mark.parametrize("text, says", [
+    ('{"pmos": ["MP1@0", "MP2~@7"], "nmos": ["MN2@3", "MN1~@9"], "sites": 4}', "entry 'MP2~@7' is at slot 7, but its row puts it at slot 1"),
+    ('{"pmos": ["MP1@0", "MP2~@1"], "nmos": ["MN2@0", "MN1~@2"], "sites": 4}', "entry 'MN1~@2' is at slot 2, but its row puts it at slot 1"),
+    ('{"pmos": ["MP1@1", "MP2~@2"], "nmos": ["MN2@0", "MN1~@1"], "sites": 4}', "entry 'MP1@1' is at slot 1, but its row puts it at slot 0"),
+    ('{"pmos": ["MP1@0", "MP9~@1"], "nmos": ["MN2@0", "MN1~@1"], "sites": 4}', "entry 'MP9~@1' names no transistor"),
+])
+def test_placement_report_with_wrong_slots_fails(tmp_path, text, says):
+    report = tmp_path / "placement.json"
+    report.write_text(text)
+    out = tmp_path / "ku_tiehilo_1.py"
+    result = subprocess.run([sys.executable, "-m", "kuplace.layout", "--cdl", str(ROOT / "cells" / "ku_tiehilo_1.cdl"),
+                             "--placement", str(report), "--out", str(out)], capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 1
+    assert says in result.stderr
+    assert not out.exists()
+
