@@ -239,6 +239,27 @@ def test_width_without_a_routable_placement_is_passed_over(tmp_path):
     assert placement.widths[1]["answer"] == "placed"
 
 
+def test_widest_width_tried_is_wider_sites_above_the_bound(tmp_path):
+    subckt = read(CASES / "ku_case_nand2_1.cdl")
+    bound = place(subckt).lower_bound
+    check = Check(lambda rows, complete: True, opens=lambda sites: sites >= bound + search.WIDER)
+    placement = place(subckt, routable=check)
+    assert placement.sites == bound + search.WIDER
+    assert placement.lower_bound == bound
+    assert check.widths == list(range(bound, bound + search.WIDER + 1))
+    assert [record["answer"] for record in placement.widths[:-1]] == ["no placement of this width is routable"] * search.WIDER
+
+
+def test_no_width_is_tried_past_wider_sites_above_the_bound(tmp_path):
+    subckt = read(CASES / "ku_case_nand2_1.cdl")
+    bound = place(subckt).lower_bound
+    check = Check(lambda rows, complete: True, opens=lambda sites: sites > bound + search.WIDER)
+    with pytest.raises(PlacerError, match="no placement passed"):
+        place(subckt, routable=check)
+    assert check.widths == list(range(bound, bound + search.WIDER + 1))
+    assert check.asked == []
+
+
 def test_check_limit_leaves_a_width_undecided(tmp_path):
     subckt = read(CASES / "ku_case_nand2_1.cdl")
     bound = place(subckt).sites
@@ -276,6 +297,52 @@ def test_width_of_undecided_placements_is_undecided(tmp_path):
     placement = place(subckt, routable=check)
     assert placement.sites == 4
     assert placement.widths[0]["answer"] == f"undecided: {search.UNDECIDED_LIMIT} complete checks were undecided"
+
+
+def in_objective_order(subckt, sites, count):
+    """The first `count` placements of a width, best first, as the placer's search finds them."""
+    shape = geometry(Rules())
+    found = []
+    while len(found) < count:
+        leaf = search.Search(subckt.name, fold(subckt), shape, 10_000, cap=sites, count=shape.slots_in(sites),
+                             excluded=set(found)).run()
+        assert leaf is not None
+        found.append(leaf[3])
+    return found
+
+
+def undecided_first(undecided):
+    """A check that leaves the first `undecided` complete placements undecided and finds every later one routable."""
+    check = Check(lambda rows, complete: None if complete and sum(asked for _, asked in check.asked) <= undecided else True)
+    return check
+
+
+def test_undecided_checks_one_short_of_the_limit_still_place(tmp_path):
+    subckt = read(CASES / "ku_case_nand2_2.cdl")
+    bound = place(subckt).lower_bound
+    order = in_objective_order(subckt, bound, search.UNDECIDED_LIMIT + 1)
+    check = undecided_first(search.UNDECIDED_LIMIT - 1)
+    placement = place(subckt, routable=check)
+    assert placement.sites == bound
+    assert placement.rows == order[search.UNDECIDED_LIMIT - 1]
+    assert check.widths == [bound]
+    assert placement.widths[0]["answer"] == \
+        f"placed, the best of the decided placements: {search.UNDECIDED_LIMIT - 1} better ones undecided"
+    assert placement.checks["complete_undecided"] == search.UNDECIDED_LIMIT - 1
+
+
+def test_width_stops_at_the_undecided_limit_with_placements_left(tmp_path):
+    subckt = read(CASES / "ku_case_nand2_2.cdl")
+    bound = place(subckt).lower_bound
+    order = in_objective_order(subckt, bound, search.UNDECIDED_LIMIT + 1)
+    check = undecided_first(search.UNDECIDED_LIMIT)
+    placement = place(subckt, routable=check)
+    assert (placement.sites, placement.rows) == (bound + 1, order[0])
+    assert check.widths == [bound, bound + 1]
+    assert not any(complete and rows == order[search.UNDECIDED_LIMIT] for rows, complete in check.asked)
+    assert placement.widths[0]["answer"] == f"undecided: {search.UNDECIDED_LIMIT} complete checks were undecided"
+    assert placement.widths[0]["checks"]["complete"] == search.UNDECIDED_LIMIT
+    assert placement.widths[1]["answer"] == "placed"
 
 
 def test_every_check_undecided_fails(tmp_path):
