@@ -30,6 +30,11 @@ ARCS = {("A0", None): [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}],
         ("S", "A0&!A1"): [{"A0": 1, "A1": 0}]}
 HELD = ("S", {"A0": 1, "A1": 1})
 
+# energy of the edges of S while X holds, on the schematic
+# The rising edge nets out to almost nothing, so its margin is in joules rather than a fraction of the figure.
+HELD_ENERGY_J = {MUX_CDL: {"rise": -0.2e-15, "fall": 6.5e-15}}
+HELD_MARGIN_J = 0.05e-15
+
 # second simulation, with the trapezoidal rule and a fixed fine step
 START_S = 0.2e-9
 RAMP_S = SLEW_S / (SLEW_HIGH - SLEW_LOW)
@@ -48,6 +53,10 @@ EDGES = ("rise", "fall")
 
 def within(value, reference):
     return abs(value - reference) <= TOLERANCE * abs(reference)
+
+
+def held_within(value, reference):
+    return abs(value - reference) <= HELD_MARGIN_J
 
 
 def simulated_netlist(path, folder):
@@ -182,7 +191,7 @@ def runs(request, tmp_path_factory):
     done = cpu_of_children()
     print(f"\n{MUX} at {CORNER} from {request.param.name}: {middle - begin:.1f} s of ngspice CPU for the "
           f"table, {done - middle:.1f} s for the second simulation")
-    return {"records": records, "log": log, "inputs": inputs, "names": names}
+    return {"records": records, "log": log, "inputs": inputs, "names": names, "netlist": request.param}
 
 
 @pytest.mark.parametrize("arc", list(ARCS), ids=lambda arc: f"{arc[0]}_when_{arc[1]}" if arc[1] else arc[0])
@@ -217,6 +226,16 @@ def test_held_output(runs):
     print(f"\n{pin} with {', '.join(f'{other}={level}' for other, level in side.items())}, X held, second "
           f"simulation: " + ", ".join(f"{edge} {energy * 1e15:.4f} fJ" for edge, _, energy in edges))
 
+    # figures are kept for the schematic only
+    expected = HELD_ENERGY_J.get(runs["netlist"])
+    if expected is None:
+        return
+    found = {edge: energy for edge, _, energy in edges}
+    for edge in EDGES:
+        assert held_within(found[edge], expected[edge]), (edge, found[edge], expected[edge])
+        assert not held_within(2 * found[edge], expected[edge]) and not held_within(found[edge] / 2, expected[edge])
+    assert not held_within(found["fall"], expected["rise"]) and not held_within(found["rise"], expected["fall"])
+
 
 # the checks of this file
 
@@ -224,6 +243,13 @@ def test_held_output(runs):
 @pytest.mark.parametrize("reference", [5e-15, -5e-15])
 def test_tolerance_limit(factor, inside, reference):
     assert within(factor * reference, reference) == inside
+
+
+@pytest.mark.parametrize("offset, inside", [(0.0499e-15, True), (0.0501e-15, False), (-0.0499e-15, True),
+                                            (-0.0501e-15, False)])
+@pytest.mark.parametrize("reference", [-0.2e-15, 6.5e-15])
+def test_held_margin_limit(offset, inside, reference):
+    assert held_within(reference + offset, reference) == inside
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -60,7 +60,7 @@ The logic cells are static CMOS netlists in cells/, drawn from the FET counts of
 
 ku_spare_mux2 is routed at 11 sites, one more than sg13g2_mux2_1, so its area goal stays open in signoff/pending. Its search is the placer's with the router's checks (see Placement and Routing), made by `make search` into placements/ku_spare_mux2.json, which records every width, check and answer. At 8 and 9 sites no placement keeps the rule for columns of two gate nets. At 10 sites four complete checks ran out of their budget of 100,000 conflicts, so 10 sites is undecided, not refused. At 11 sites one better placement was undecided and the next was routable. The search took 941 s of CPU and its final routing 105 s more. Because that is too long for every build, `make` routes the committed placement again (about 5 min of SAT check and 2 min of CP-SAT), and CI does not run the search. Both points stand in signoff/pending. The routing uses 31 Metal2 shapes, vias included, where the kit's cell uses none, because CP-SAT stops at its limit with a cost far above its bound (73,444 against 800, build/route/ku_spare_mux2.json).
 
-Liberty for ku_spare_mux2 comes from its extracted netlist at both corners, with S to X split by `when`. tests/test_internal_power.py compares the internal energy of A0 to X and of S to X (when A0&!A1) at the middle table point with a second ngspice run that integrates the supply current over the edge, on the schematic and on the extracted netlist, within 2 %. The same runs give the energy of an input edge while X holds (S with A0 and A1 both high), which Liberty does not carry yet: about -0.2 fJ on the rising edge of S and 6.5 fJ on the falling edge at typical, on the schematic.
+Liberty for ku_spare_mux2 comes from its extracted netlist at both corners, with S to X split by `when`. tests/test_internal_power.py compares the internal energy of A0 to X and of S to X (when A0&!A1) at the middle table point with a second ngspice run that integrates the supply current over the edge, on the schematic and on the extracted netlist, within 2 %. The same runs give the energy of an input edge while X holds (S with A0 and A1 both high), which Liberty does not carry yet: about -0.2 fJ on the rising edge of S and 6.5 fJ on the falling edge at typical, on the schematic. The test holds both figures to within 0.05 fJ, a margin that a factor of 2 or a swapped edge would fall outside.
 
 ku_nand2_ro_4 has four times and ku_inv_ro_8 eight times the width of every FET of sg13g2_nand2_1 and sg13g2_inv_1. In ku_tiehilo_1, MP1 pulls HI high with its gate on LO and MN1 pulls LO low with its gate on HI. The diode-connected MP2 (on HI) and MN2 (on LO) conduct only while HI is low or LO is high, so they push the pair out of its wrong state and carry no current once it has settled. tests/test_cells.py simulates the CDL netlists with the kit's models. Every output sits on its rail for every input vector at both corners, and the tie cell comes up with HI high and LO low from all four start states at both corners, with VDD ramped in 100 ns, and from HI low and LO high with VDD held. The same tests show what the kickers do, in figures printed by `pytest -s tests/test_cells.py` on commit 10f4f8e. With VDD held and the start state HI low and LO high, HI crosses VDD/2 after 54 ps at typical and 100 ps at slow. Without MP2 and MN2 the pair leaves that state only by leakage, after 3.5 us at typical and 530 ns at slow, so it is still wrong at 2 us at typical (HI 0.052 V). Under the 100 ns ramp the pair without them is lifted out of its wrong state by coupling at both corners. The cases in which the pair without kickers was expected to stay wrong for 2 us and did not (the ramp at both corners, VDD held at slow) are kept as listed misses in signoff/pending.
 
