@@ -246,6 +246,8 @@ def test_widest_width_tried_is_wider_sites_above_the_bound(tmp_path):
     placement = place(subckt, routable=check)
     assert placement.sites == bound + search.WIDER
     assert placement.lower_bound == bound
+    assert placement.width_um == pytest.approx((bound + search.WIDER) * 0.48)
+    assert placement.row_um <= bound * 0.48
     assert check.widths == list(range(bound, bound + search.WIDER + 1))
     assert [record["answer"] for record in placement.widths[:-1]] == ["no placement of this width is routable"] * search.WIDER
 
@@ -359,6 +361,9 @@ def test_command_writes_a_report(tmp_path):
     report = json.loads(out.read_text())
     assert report["sites"] == 4
     assert report["lower_bound_sites"] == 4
+    assert report["width_um"] == 1.92
+    assert (report["pmos"], report["nmos"]) == (["MP0@0", "MP0~@1"], ["MN0@0", "MN0~@1"])
+    assert report["row_um"] == pytest.approx(geometry(Rules()).width(2))
     assert "no routability check" in report["routability"]
 
 

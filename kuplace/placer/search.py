@@ -5,6 +5,7 @@ from kuplace.placer.fingers import fold
 from kuplace.geometry import SUPPLIES, evaluate, geometry, max_cut, slots
 from kuplace.rules import Rules
 from kuplace.rules.placement import split_gate_columns
+from kuplace.template_sg13g2 import SITE_WIDTH
 
 NODE_LIMIT = 2_000_000
 # widths tried above the lower bound when placements are checked for routability
@@ -25,7 +26,7 @@ class Placement:
     rows: tuple
     slots: tuple
     sites: int
-    width_um: float
+    row_um: float
     cost: int
     cut: int
     lower_bound: int
@@ -43,6 +44,10 @@ class Placement:
         return self.rows
 
     @property
+    def width_um(self):
+        return self.sites * SITE_WIDTH
+
+    @property
     def objective(self):
         return (self.sites, self.cost, self.cut, self.rows)
 
@@ -51,6 +56,7 @@ class Placement:
             "cell": self.cell,
             "sites": self.sites,
             "width_um": round(self.width_um, 4),
+            "row_um": round(self.row_um, 4),
             "cost_half_pitches": self.cost,
             "max_cut": self.cut,
             "lower_bound_sites": self.lower_bound,

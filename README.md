@@ -81,7 +81,7 @@ The search is a depth-first branch and bound over the PMOS row and then the NMOS
 
 A column whose PMOS and NMOS gates are different nets needs two gate contacts, which do not fit between the bands at the contacted gate pitch. Such a column is legal only beside an empty slot, one that holds no finger in either row, into which one contact moves. kuplace/rules/placement.py holds this rule, and the placer refuses a complete placement that breaks it before any routability check, while the router refuses to route one. The rule leaves the objective as it is, so the misalignment cost still counts. It takes ku_spare_mux2 from its diffusion bound of 8 sites to 10, the width of sg13g2_mux2_1, by placement alone, and ku_spare_a from 7 sites to 8. The enumeration test checks that each enumerated optimum keeps to the rule, with code of its own, so that it is also the best placement that keeps to it.
 
-Without a routability check (`python -m kuplace.placer`) the search ends there, and the report says that no check was made. With the router's check (`python -m kuplace.layout`) each width is tried in turn from the lower bound up, at most four sites above it. At each width every placement that keeps the placement rule and fits is listed and sorted by the objective. The router's model of that width is asked first whether any placement of the width is routable at all, then each listed placement in turn, its PMOS row first as a partial placement. The first placement that is routable is the best of its width, and the first width that holds one is the cell's. A PMOS row that the partial check refuses takes all its placements with it. A complete check that runs out of its budget is undecided: that placement is neither taken nor counted as unroutable, and the search goes on to the next. A width stops after 400 complete checks or 4 undecided ones, and one that stops so, or that has undecided placements and no routable one, is recorded as undecided before the next width is tried. A routable placement found after undecided ones is recorded as the best of the decided placements. Each report in build/placement/ and build/route/ gives the placement, the objective, the lower bound, the nodes visited, and for each width the placements listed, the checks made and their answers.
+Without a routability check (`python -m kuplace.placer`) the search ends there, and the report says that no check was made. With the router's check (`python -m kuplace.layout`) each width is tried in turn from the lower bound up, at most four sites above it. At each width every placement that keeps the placement rule and fits is listed and sorted by the objective. The router's model of that width is asked first whether any placement of the width is routable at all, then each listed placement in turn, its PMOS row first as a partial placement. The first placement that is routable is the best of its width, and the first width that holds one is the cell's. A PMOS row that the partial check refuses takes all its placements with it. A complete check that runs out of its budget is undecided: that placement is neither taken nor counted as unroutable, and the search goes on to the next. A width stops after 400 complete checks or 4 undecided ones, and one that stops so, or that has undecided placements and no routable one, is recorded as undecided before the next width is tried. A routable placement found after undecided ones is recorded as the best of the decided placements. Each report in build/placement/ and build/route/ gives the placement, the cell's width (sites times 0.48 um) and, as row_um, the width of the rows' used slots, the objective, the lower bound, the nodes visited, and for each width the placements listed, the checks made and their answers.
 
 tests/test_enumeration.py enumerates every finger order and flip of ku_tiehilo_1, ku_nand2_ro_4, ku_inv_ro_8 and eight small cases (an inverter, NAND2, NOR2 and AOI21 at drive 1 and folded at drive 2) in NumPy, with code of its own for the objective, and compares the optimum with the placer's. For ku_nand2_ro_4 that is 17,920 rows of each type and 3.2e8 pairs. The planted fault tests/faults/bound_plus_one.patch adds one to gaps1, and signoff's faults check requires the enumeration test to fail on it for ku_inv_ro_8 and ku_nand2_ro_4. Two more faults are planted on ku_spare_mux2. tests/faults/drop_m1_spacing.patch takes the checking function of M1.b out of the router, and its build routes the clean build's placement of the cell again (`python -m kuplace.layout --placement build/route/ku_spare_mux2.json`), so that signoff's drc must fail on the cell. tests/faults/swap_mux_s_a0.patch swaps the labels of S and A0 in the cell's layout script, and signoff's lvs and logic must fail on it, in two entries of the same patch.
 
@@ -106,7 +106,7 @@ Every shape that is used carries one net, and two shapes that touch carry the sa
 
 Each net is wired as a multicommodity flow from one root terminal to each of its others. The terminals are the source, drain and gate of every finger, the rail of a supply and the pin of a signal. A finger's source or drain joins the diffusion of its column under the literal of the finger's position, and the diffusion of a column joins the contact stacks on it, so two fingers that share a column need no wire between them. A gate joins the gate line of its slot. The root is the rail, or else the first finger terminal by name, and never a pin, because a pin joins every pad of its net and paths through it would leave the net in pieces. Every signal pin has a pad, so it holds a Via1 landing on the track grid, and the LEF writer refuses a pin that does not. The pad need not be clear of the cell's own Metal2, which its LEF gives as an obstruction, and on ku_spare_mux2 the cell's Metal2 comes within M2.b of the Metal2 of a via on the centre of pin A0's pad, so OpenROAD finds no access point on A0. A rule that kept Metal2 away from the pad through which each pin is reached was tried, and with it the routing of the committed placement stayed undecided within 500,000 conflicts, so it is not in the model and the cell's pin access is an open item.
 
-Routability is a SAT question for Cadical195 from PySAT, which keeps one solver for each width and asks it again under the literals of each placement, so that clauses learned on one placement serve the next. The question for a whole width (no literals) and for a partial placement (the PMOS row, with the breaks inside it empty) gets a budget of 2,000 conflicts, and an undecided answer cuts nothing. A complete placement gets 100,000 conflicts in the search. A placement given to the layout command is checked once under 500,000 conflicts, and an undecided answer there fails the run. The chosen placement is then routed by OR-Tools CP-SAT on the same model with the placement's literals fixed, with one worker, seed 1, 200,000 conflicts and 60 units of deterministic time, for the least cost: wire length in nm, four times that for Metal2, 2,000 for a via, 200 for a gate contact and 100 for a pad or for a contact missing from a full stack. A status other than OPTIMAL or FEASIBLE fails the run. A shape of the answer that reaches no device or rail carries nothing, and it is left out of the layout and counted in the report.
+Routability is a SAT question for Cadical195 from PySAT, which keeps one solver for each width and asks it again under the literals of each placement, so that clauses learned on one placement serve the next. The question for a whole width (no literals) and for a partial placement (the PMOS row, with the breaks inside it empty) gets a budget of 2,000 conflicts, and an undecided answer cuts nothing. A complete placement gets 100,000 conflicts in the search. A placement given to the layout command must name each finger at the slot that its row gives it, or the run fails. It is checked once under 500,000 conflicts, and an undecided answer there fails the run. The chosen placement is then routed by OR-Tools CP-SAT on the same model with the placement's literals fixed, with one worker, seed 1, 200,000 conflicts and 60 units of deterministic time, for the least cost: wire length in nm, four times that for Metal2, 2,000 for a via, 200 for a gate contact and 100 for a pad or for a contact missing from a full stack. A status other than OPTIMAL or FEASIBLE fails the run. A shape of the answer that reaches no device or rail carries nothing, and it is left out of the layout and counted in the report.
 
 Horizontal Metal2 runs across the kit's preferred direction for Metal2 (vertical, 0.48 um pitch), and each such wire blocks the block's Metal2 tracks that it crosses. It is in the model because, in SAT runs made while the router was written and not kept, the best placement of ku_spare_mux2 on geometry was unroutable without it at 10, 11 and 12 sites, and so was the same placement with one more empty slot after its first finger at 11 sites. It is charged as all Metal2 is.
 
