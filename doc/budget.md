@@ -6,13 +6,13 @@ The times below come from one run of .ci/run on a clean clone of commit 2a304ad,
 
 | step | what it runs | measured | planned |
 |---|---|---|---|
-| apt | apt-get update, then make, python3.11 and python3.11-venv | 3 s | 5 min for all installs |
+| apt | apt-get update, then make, python3.11 and python3.11-venv | 3 s | 3 min for all installs |
 | venv | the virtual environment with klayout, OR-Tools, PySAT, pytest and NumPy | 17 s | (in the installs) |
 | build | layout scripts, GDS, LEF, extraction, DC and timing runs at two corners, Liberty and Verilog of seven cells, the certificate of ku_antdiode_2, placement and routing of ku_tiehilo_1, routing of ku_spare_mux2, placement of three (`make -j2 build`) | 443 s | 3 min placement, 10 min routing, 8 min characterisation |
 | routed block | `make block`: OpenROAD-flow-scripts on the block (46 s, as the target printed) and the kit's antenna deck on its GDS, then `make antenna` on ku_antdiode_2 | 53 s, the check step less the tests and the sign-off run | 4 min |
 | tests | pytest, 744 tests; the slowest are the second build in a copy of the tracked files (62 s, with the routed layout scripts taken from the main build), the timing characterisation of ku_spare_mux2's schematic at typical (35 s) and the second simulation of internal energy on both netlists (30 s) | 283 s | 6 min |
 | signoff run | `signoff run signoff/kuplace.toml` with its four fault replays | 346 s | 12 min |
-| fault replays | bound_plus_one, drop_m1_spacing, swap_mux_s_a0 and swap_mux_s_a0_logic, within the signoff run above | 308 s | 12 min |
+| fault replays | bound_plus_one, drop_m1_spacing, swap_mux_s_a0 and swap_mux_s_a0_logic, within the signoff run above | 308 s | 5 min |
 | total | | 1145 s | 60 min |
 
 The test die (10 min) is not built yet and took no time in this run. Its rows in signoff/pending stay open until it is, and this table gains a row as each step lands.
@@ -23,7 +23,7 @@ The steps of ku_spare_mux2 were also measured one by one on the same kind of mac
 |---|---|---|---|
 | build, ku_spare_mux2 | `python -m kuplace.layout --placement placements/ku_spare_mux2.json`: the model at 11 sites, one SAT check of 187,205 conflicts (285 s) and CP-SAT to its limit of 60 units (126 s), printed by the command | 7 min | 10 min |
 | build, characterisation of ku_spare_mux2 | one ngspice process for each corner on the extracted netlist, `/usr/bin/time` on `python -m kuplace.characterise` | 42 s at typ_1p20V_25C, 45 s at slow_1p08V_125C (wall) | 8 min with the other cells |
-| fault replays | `signoff run signoff/kuplace.toml --only faults` with all four entries; drop_m1_spacing's routing with the patched router took a SAT check of 205,877 conflicts in 218 s and CP-SAT 97 s, as its build log printed, and its drc found 208 M1.b errors | 383 s | 12 min |
+| fault replays | `signoff run signoff/kuplace.toml --only faults` with all four entries; drop_m1_spacing's routing with the patched router took a SAT check of 205,877 conflicts in 218 s and CP-SAT 97 s, as its build log printed, and its drc found 208 M1.b errors | 383 s | 5 min |
 
 ## ku_spare_mux2
 
