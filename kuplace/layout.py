@@ -2,6 +2,7 @@ import argparse
 import json
 import sys
 import time
+from collections import Counter
 from pathlib import Path
 
 from kuplace.netlist import SUPPLIES, NetlistError, read
@@ -74,22 +75,32 @@ def given_placement(path):
 
 
 def checked_slots(subckt, rows, given, gap_slots, path):
-    """Slots of the given rows, which must be the ones their fingers and breaks give."""
+    """Slots of the given rows, which must hold the cell's fingers at the slots that their order gives."""
+    fingers = fold(subckt)
     by_fet = {}
-    for finger in fold(subckt):
+    for finger in fingers:
         by_fet.setdefault(finger.fet, finger)
 
     placed = []
-    for row, places in zip(rows, given):
+    for (kind, letter), row, places in zip((("pmos", "p"), ("nmos", "n")), rows, given):
         for (fet, _), (entry, _) in zip(row, places):
             if fet not in by_fet:
                 raise RouterError(f"{path}: entry {entry!r} names no transistor of {subckt.name}")
+        found = Counter(fet for fet, _ in row)
+        wanted = Counter(finger.fet for finger in fingers if finger.kind == letter)
+        if found != wanted:
+            raise RouterError(f"{path}: the {kind} row holds {counted(found)}, not the cell's {counted(wanted)}")
+
         expected = slots(row, by_fet, gap_slots)
-        for (entry, slot), wanted in zip(places, expected):
-            if slot != wanted:
-                raise RouterError(f"{path}: entry {entry!r} is at slot {slot}, but its row puts it at slot {wanted}")
+        for (entry, slot), due in zip(places, expected):
+            if slot != due:
+                raise RouterError(f"{path}: entry {entry!r} is at slot {slot}, but its row puts it at slot {due}")
         placed.append(expected)
     return placed
+
+
+def counted(fingers):
+    return ", ".join(f"{number} {fet}" for fet, number in sorted(fingers.items())) or "no finger"
 
 
 def route_given(cdl, rules, path):

@@ -306,6 +306,10 @@ def test_garbled_placement_report_fails(tmp_path, text):
     ('{"pmos": ["MP1@0", "MP2~@1"], "nmos": ["MN2@0", "MN1~@2"], "sites": 4}', "entry 'MN1~@2' is at slot 2, but its row puts it at slot 1"),
     ('{"pmos": ["MP1@1", "MP2~@2"], "nmos": ["MN2@0", "MN1~@1"], "sites": 4}', "entry 'MP1@1' is at slot 1, but its row puts it at slot 0"),
     ('{"pmos": ["MP1@0", "MP9~@1"], "nmos": ["MN2@0", "MN1~@1"], "sites": 4}', "entry 'MP9~@1' names no transistor"),
+    ('{"pmos": ["MP1@0"], "nmos": ["MN2@0", "MN1~@1"], "sites": 4}', "the pmos row holds 1 MP1, not the cell's 1 MP1, 1 MP2"),
+    ('{"pmos": ["MP1@0", "MP2~@1", "MP2~@2"], "nmos": ["MN2@0", "MN1~@1"], "sites": 4}',
+     "the pmos row holds 1 MP1, 2 MP2, not the cell's 1 MP1, 1 MP2"),
+    ('{"pmos": ["MP1@0", "MN1~@1"], "nmos": ["MN2@0", "MP2~@1"], "sites": 4}', "the pmos row holds 1 MN1, 1 MP1, not"),
 ])
 def test_placement_report_with_wrong_slots_fails(tmp_path, text, says):
     report = tmp_path / "placement.json"
