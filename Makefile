@@ -7,10 +7,16 @@ export PDK_ROOT
 
 PHYSICAL := ku_fill_16 ku_fill_3 ku_decap_16 ku_decap_32
 ROUTED := ku_tiehilo_1 ku_spare_mux2
-SEARCHED := ku_spare_mux2
 ANTENNA := ku_antdiode_2
 CELLS := $(PHYSICAL) $(ROUTED) $(ANTENNA)
-PLACED := ku_spare_a ku_nand2_ro_4 ku_inv_ro_8
+# logic cells searched with the router's checks but not routed yet
+SEARCHED := ku_spare_a ku_inv_ro_8
+# searched by `make search` alone, into placements/, because their search is too long for every build;
+# the routed one is routed on the placement kept there
+GIVEN := ku_spare_mux2
+SLOW := ku_nand2_ro_4
+PLACED := $(filter-out $(GIVEN),$(ROUTED))
+LOGIC := $(PLACED) $(SEARCHED)
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 CONFIG := signoff/kuplace.toml
 PENDING := signoff/pending
@@ -22,7 +28,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 CHARACTERISED := $(foreach corner,$(CORNERS),$(CELLS:%=build/characterise/$(corner)/%.json))
 BUILT_LIB := $(CORNERS:%=build/lib/kuplace_%.lib)
 BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
-PLACEMENTS := $(PLACED:%=build/placement/%.json)
+SEARCHES := $(LOGIC:%=build/search/%.json)
 
 .PHONY: all build refresh check pending test signoff venv clean
 .DELETE_ON_ERROR:
@@ -30,7 +36,7 @@ PLACEMENTS := $(PLACED:%=build/placement/%.json)
 
 all: build
 
-build: $(GDS) $(BUILT_LEF) $(BUILT_LIB) $(BUILT_VERILOG) $(PLACEMENTS) build/certificates/ku_antdiode_2.json
+build: $(GDS) $(BUILT_LEF) $(BUILT_LIB) $(BUILT_VERILOG) $(SEARCHES) build/certificates/ku_antdiode_2.json
 
 # set-up
 venv: $(VENV)/.done
@@ -47,10 +53,6 @@ rules/sg13g2.py: rules/read_deck.py | $(VENV)/.done
 kuplace/template_sg13g2.py: kuplace/template.py | $(VENV)/.done
 	$(PY) -m kuplace.template --read --out $@
 
-# placement of the logic cells that are not routed yet, on geometry alone
-build/placement/%.json: cells/%.cdl $(wildcard kuplace/placer/*.py) kuplace/geometry.py kuplace/netlist.py kuplace/template_sg13g2.py rules/sg13g2.py | $(VENV)/.done
-	$(PY) -m kuplace.placer --cdl $< --out $@
-
 # layout scripts and GDS
 $(PHYSICAL:%=build/layout/%.py) &: kuplace/physical.py kuplace/template_sg13g2.py rules/sg13g2.py | $(VENV)/.done
 	$(PY) -m kuplace.physical --out build/layout $(PHYSICAL)
@@ -58,23 +60,30 @@ $(PHYSICAL:%=build/layout/%.py) &: kuplace/physical.py kuplace/template_sg13g2.p
 build/layout/ku_antdiode_2.py build/certificates/ku_antdiode_2.json &: cells/ku_antdiode_2.cdl kuplace/antdiode.py kuplace/rules/functions.py kuplace/shapes.py kuplace/physical.py kuplace/template_sg13g2.py rules/sg13g2.py | $(VENV)/.done
 	$(PY) -m kuplace.antdiode --cdl $< --out build/layout/ku_antdiode_2.py --certificate build/certificates/ku_antdiode_2.json
 
-ROUTER_SOURCES := $(wildcard kuplace/placer/*.py kuplace/router/*.py kuplace/rules/*.py) kuplace/geometry.py kuplace/shapes.py kuplace/layout.py kuplace/physical.py kuplace/template_sg13g2.py rules/sg13g2.py
+ROUTER_SOURCES := $(wildcard kuplace/placer/*.py kuplace/router/*.py kuplace/rules/*.py) kuplace/geometry.py kuplace/netlist.py kuplace/shapes.py kuplace/search.py kuplace/template_sg13g2.py rules/sg13g2.py
 
-# cells whose search takes too long for every build route the placement that `make search` wrote
-$(SEARCHED:%=build/layout/%.py): build/layout/%.py: cells/%.cdl placements/%.json $(ROUTER_SOURCES) | $(VENV)/.done
+# the placer's whole search with the router's checks, then the routing of the placement found
+$(PLACED:%=build/layout/%.py): build/layout/%.py: cells/%.cdl $(ROUTER_SOURCES) kuplace/layout.py kuplace/physical.py | $(VENV)/.done
+	$(PY) -m kuplace.layout --cdl $< --out $@ --report build/route/$*.json --search build/search/$*.json
+
+$(PLACED:%=build/search/%.json): build/search/%.json: build/layout/%.py
+	@test -f $@ || { echo "$@: not written by the layout command"; exit 1; }
+
+$(GIVEN:%=build/layout/%.py): build/layout/%.py: cells/%.cdl placements/%.json $(ROUTER_SOURCES) kuplace/layout.py kuplace/physical.py | $(VENV)/.done
 	$(PY) -m kuplace.layout --cdl $< --placement placements/$*.json --out $@ --report build/route/$*.json
 
-build/layout/%.py: cells/%.cdl $(ROUTER_SOURCES) | $(VENV)/.done
-	$(PY) -m kuplace.layout --cdl $< --out $@ --report build/route/$*.json
-
-# the placer's whole search with its routability checks, kept in placements/
+# the whole search of the slow cells into placements/, with the routing of those routed on a kept placement
 .PHONY: search
-search: $(SEARCHED:%=build/search/%.json)
+search: $(GIVEN:%=build/given/%.json) $(SLOW:%=build/search/%.json)
 	@mkdir -p placements
-	@for cell in $(SEARCHED); do cp build/search/$$cell.json placements/$$cell.json; done
+	@for cell in $(GIVEN); do cp build/given/$$cell.json placements/$$cell.json; done
+	@for cell in $(SLOW); do cp build/search/$$cell.json placements/$$cell.json; done
 
-build/search/%.json: cells/%.cdl $(ROUTER_SOURCES) | $(VENV)/.done
-	$(PY) -m kuplace.layout --cdl $< --out build/search/$*.py --report $@
+build/given/%.json: cells/%.cdl $(ROUTER_SOURCES) kuplace/layout.py kuplace/physical.py | $(VENV)/.done
+	$(PY) -m kuplace.layout --cdl $< --out build/given/$*.py --report $@
+
+$(SEARCHED:%=build/search/%.json) $(SLOW:%=build/search/%.json): build/search/%.json: cells/%.cdl $(ROUTER_SOURCES) | $(VENV)/.done
+	$(PY) -m kuplace.search --cdl $< --out $@
 
 build/gds/%.gds: build/layout/%.py | $(VENV)/.done
 	@mkdir -p $(@D)
@@ -109,6 +118,7 @@ refresh: build
 	done
 	@for corner in $(CORNERS); do cp build/lib/kuplace_$$corner.lib lib/kuplace_$$corner.lib; done
 	@mkdir -p certificates && cp build/certificates/*.json certificates/
+	@mkdir -p placements && for cell in $(LOGIC); do cp build/search/$$cell.json placements/$$cell.json; done
 
 # tests and sign-off
 test: build

@@ -9,7 +9,9 @@ built yet, the row names the open item in signoff/pending that holds it. The
 three later cases were found by reading alone. S2 was checked with a short ring
 simulation and S3 with the benches' tests. S1 concerns which structures the die
 holds, so no simulation bears on it. A review of the router and the width
-certificate, made before the router was built, raised F1 to F5.
+certificate, made before the router was built, raised F1 to F5. A review of
+the router at scale and of Metal1 first, made after the first router was
+measured, raised G1 to G5.
 
 .. list-table::
    :header-rows: 1
@@ -250,3 +252,67 @@ certificate, made before the router was built, raised F1 to F5.
        ``tests/test_characterise.py`` checks the split on the schematic and
        on the kit's sg13g2_mux2_1. The select ring is open:
        ``plan:die:ring_ku_spare_mux2``.
+   * - G1
+     - The search of ku_spare_mux2 alone took 941 s of CPU against 3
+       minutes planned for all ten cells, Metal1 first would search a
+       refused width twice, and the fault replays would each search the cell
+       again.
+     - high
+     - Fault builds start from the clean build's placement and never search.
+       The model is compact: exclusive shapes contracted into one flow node,
+       one clause for each net on each link, and each at-most-one group in
+       the encoding that measures smallest for its size. Every run prints the
+       model's size, and the search report records it for each width. The
+       search of every logic cell runs in ``make``.
+     - ``tests/test_encode.py`` checks each encoding and the choice by
+       measured size. ``tests/test_router_answers.py`` asks the compact model
+       every decided answer of the first router. ``tests/test_search.py``
+       fails when the build's search differs from placements/. The
+       drop_m1_spacing fault routes build/route/ku_spare_mux2.json. The
+       figures are in the CI budget, from one run of .ci/run on two cores.
+       The open parts stand in ``plan:router:model_size`` and
+       ``plan:router:search_time``.
+   * - G2
+     - An undecided Metal1 answer admitted Metal2 and was only recorded, and
+       a wire-length gap to the weak flow bound would have stood in the
+       pending list on every run.
+     - high
+     - The Metal2 count of the final routing is proved least by SAT before
+       CP-SAT minimises wire length with that count fixed, so Metal2 is a
+       term of its own ahead of the wire length. The wire-length gap is
+       printed and is no pending row. An undecided width below the reported
+       one leaves the width open in signoff/pending.
+     - ``tests/test_router.py``: the descent of the Metal2 count stops at one
+       refusal, an undecided bound or a count past the counter is no proof,
+       and a refused placement has no routing to count. The routing report
+       of every routed cell gives the count, the proof and the gap. Metal1
+       first, whose undecided answer must add a pending row, is not built
+       yet: ``plan:flow:metal1_first``.
+   * - G3
+     - ku_spare_mux2 is at 11 sites because 10 is undecided, so
+       width_minus_one on it reports a width that the certificate cannot
+       refuse, and a routing of the unchecked placement fails first.
+     - high
+     - The certificate reads the placer's width and runs before routing, and
+       the fault test first requires the clean certificate of its cell to be
+       optimal.
+     - Not built yet: ``plan:flow:certificates`` and
+       ``plan:faults:width_minus_one``.
+   * - G4
+     - A clear zone of M2.b around a via's Metal2 enclosure leaves room for
+       a pad below the Metal2 area rule, and a pad widened to meet it comes
+       too close to cell Metal2 on the next track.
+     - medium
+     - The zone is the Metal2 footprint of the kit's Via1_YY_s grown by the
+       Metal2 spacing rule.
+     - Not built yet: ``plan:flow:pin_landing`` and
+       ``kuplace:routed:uses/ku_spare_mux2``.
+   * - G5
+     - 38 of the kit's 283 Metal1 signal pins miss the track grid, so a kit
+       netlist suite under the landing rule would blame a missing shape for
+       a pin position.
+     - medium
+     - Each suite cell's pins are read from the kit's LEF, a cell whose pins
+       miss the grid is also run without the landing rule, and each miss
+       names its cause.
+     - Not built yet: ``plan:flow:kit_suite``.

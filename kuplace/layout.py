@@ -1,17 +1,17 @@
 import argparse
 import json
 import sys
-import time
 from collections import Counter
 from pathlib import Path
 
 from kuplace.netlist import SUPPLIES, NetlistError, read
 from kuplace.physical import Drawing, row_frame, script
-from kuplace.placer import PlacerError, place
+from kuplace.placer import PlacerError
 from kuplace.placer.fingers import FoldError, fold
 from kuplace.geometry import GeometryError, geometry, slots
-from kuplace.router import RoutabilityCheck, RouterError, Routing
+from kuplace.router import RouterError, Routing
 from kuplace.rules import RuleError, Rules
+from kuplace.search import search
 
 SOURCE = "`python -m kuplace.layout` from the cell's CDL through the placer and router"
 
@@ -103,16 +103,25 @@ def counted(fingers):
     return ", ".join(f"{number} {fet}" for fet, number in sorted(fingers.items())) or "no finger"
 
 
+def known_routing(path):
+    """Shapes and nets of the routing that a report records, which the SAT check starts from."""
+    report = json.loads(Path(path).read_text())
+    shapes = report.get("routing", {}).get("shapes", {}) if isinstance(report, dict) else {}
+    if not isinstance(shapes, dict) or not all(isinstance(net, str) for net in shapes.values()):
+        raise RouterError(f"{path}: the routing's shapes are not a table of nets")
+    return shapes
+
+
 def route_given(cdl, rules, path):
     """The routing of a placement read from a report, without the placer's search."""
     subckt = read(cdl)
     rows, given, sites = given_placement(path)
     placed = checked_slots(subckt, rows, given, geometry(rules).gap_slots, path)
     routing = Routing(subckt, rows, sites, rules)
-    if routing.routable() is not True:
+    if routing.routable(start=known_routing(path)) is not True:
         raise RouterError(f"{subckt.name}: the placement of {path} is unroutable")
     routing.solve()
-    placement = {"given": str(path), "sites": sites}
+    placement = {"cell": subckt.name, "given": str(path), "sites": sites}
     for kind, row, places in zip(("pmos", "nmos"), rows, placed):
         placement[kind] = [f"{fet}{'~' if flip else ''}@{slot}" for (fet, flip), slot in zip(row, places)]
     report = {"placement": placement, "routing": routing.report(), "routability_checks": [], "placement_cpu_s": 0.0}
@@ -120,19 +129,16 @@ def route_given(cdl, rules, path):
 
 
 def build(cdl, rules):
+    """The placer's search with the router's checks, then the routing of the placement found."""
     subckt = read(cdl)
-    begin = time.process_time()
-    check = RoutabilityCheck(subckt, rules)
-    placement = place(subckt, rules, routable=check)
-    placed = time.process_time() - begin
+    placement, check, searched = search(subckt, rules, cdl)
+    searched["generator"] = f"python -m kuplace.layout --cdl {cdl}"
 
     routing = Routing(subckt, placement.rows, placement.sites, rules, cell=check.cells[placement.sites])
     routing.routable()
     routing.solve()
-    report = {"generator": f"python -m kuplace.layout --cdl {cdl}", "placement": placement.report(), "routing": routing.report(),
-              "models": [cell.summary() for _, cell in sorted(check.cells.items())],
-              "routability_checks": check.reports, "routability_answers": check.tally, "placement_cpu_s": round(placed, 3)}
-    return drawing(routing), report
+    report = {**searched, "routing": routing.report()}
+    return drawing(routing), report, searched
 
 
 def main(argv=None):
@@ -141,12 +147,14 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--report")
     parser.add_argument("--placement", help="route this placement report's rows instead of searching")
+    parser.add_argument("--search", help="write the search's own report here")
     args = parser.parse_args(argv)
     try:
+        searched = None
         if args.placement:
             result, report = route_given(args.cdl, Rules(), args.placement)
         else:
-            result, report = build(args.cdl, Rules())
+            result, report, searched = build(args.cdl, Rules())
     except (NetlistError, FoldError, GeometryError, RuleError, PlacerError, RouterError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -157,16 +165,26 @@ def main(argv=None):
     source = SOURCE if not args.placement else f"`python -m kuplace.layout` from the cell's CDL through the router, on the placement of {args.placement}"
     temporary.write_text(script(result, source))
     temporary.replace(out)
-    if args.report:
-        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.report).write_text(json.dumps(report, indent=1) + "\n")
-    routing = report["routing"]
-    print(f"{result.name}: {report['placement']['sites']} sites, {len(report['routability_checks'])} routability checks, "
-          f"SAT {routing['sat']['variables']} variables {routing['sat']['clauses']} clauses "
-          f"{routing['sat']['conflicts']} conflicts {routing['sat']['cpu_s']} s, CP-SAT {routing['cp_sat']['status']} "
-          f"{routing['cp_sat']['conflicts']} conflicts {routing['cp_sat']['cpu_s']} s, {routing['metal2_shapes']} Metal2 shapes, "
-          f"placement with its checks {report['placement_cpu_s']} s")
+    for path, content in ((args.report, report), (args.search, searched)):
+        if path and content is not None:
+            Path(path).parent.mkdir(parents=True, exist_ok=True)
+            Path(path).write_text(json.dumps(content, indent=1) + "\n")
+    print(routed_summary(result.name, report))
     return 0
+
+
+def routed_summary(name, report):
+    routing = report["routing"]
+    sat, cp, metal2 = routing["sat"], routing["cp_sat"], routing["metal2_count"]
+    proof = "proved least" if metal2["proved_least"] else "not proved least"
+    return (f"{name}: {report['placement']['sites']} sites, {len(report['routability_checks'])} routability checks "
+            f"in {report['placement_cpu_s']} s\n"
+            f"  model of {sat['variables']} variables and {sat['clauses']} clauses, SAT check {sat['answer']} "
+            f"in {sat['conflicts']} conflicts ({sat['cpu_s']} s)\n"
+            f"  Metal2 and Via1: {metal2['count']} shapes in the SAT routing, {proof} (at least {metal2['lower_bound']}) "
+            f"after {len(metal2['steps'])} further checks, {routing['metal2_shapes']} in the routing drawn\n"
+            f"  CP-SAT {cp['status']}: wire cost {cp['objective']} against a bound of {cp['bound']} (gap {cp['gap']}), "
+            f"{cp['conflicts']} conflicts, {cp['deterministic_time']} units ({cp['cpu_s']} s)")
 
 
 if __name__ == "__main__":

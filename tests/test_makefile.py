@@ -19,8 +19,9 @@ def make(folder, *arguments):
 def checkout(tmp_path_factory):
     """The tracked files in a folder of their own, older than the shared virtual environment.
 
-    The routed cells' layout scripts come from the main build, newer than
-    their sources, so that make takes them as they are.
+    The logic cells' searches and the routed cells' layout scripts come from
+    the main build, newer than their sources, so that make takes them as
+    they are.
     """
     assert (VENV / ".done").is_file(), f"{VENV}: no virtual environment; run make venv"
     folder = tmp_path_factory.mktemp("checkout")
@@ -33,13 +34,15 @@ def checkout(tmp_path_factory):
         shutil.copyfile(ROOT / name, target)
         os.utime(target, (OLD, OLD))
 
-    # routed layout scripts of the main build, newer than their sources, so that routing is not run twice
+    # searches and routed layout scripts of the main build, newer than their sources, so that neither runs twice
+    copied = sorted((ROOT / "build" / "search").glob("*.json"))
     for built in sorted((ROOT / "build" / "layout").glob("*.py")):
         if (ROOT / "build" / "route" / f"{built.stem}.json").is_file():
-            for source in (built, ROOT / "build" / "route" / f"{built.stem}.json"):
-                target = folder / source.relative_to(ROOT)
-                target.parent.mkdir(parents=True, exist_ok=True)
-                shutil.copyfile(source, target)
+            copied += [built, ROOT / "build" / "route" / f"{built.stem}.json"]
+    for source in copied:
+        target = folder / source.relative_to(ROOT)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(source, target)
     return folder
 
 

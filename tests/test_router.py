@@ -161,8 +161,10 @@ def test_infeasible_routing_fails_in_cp_sat():
         if name.startswith("pad_"):
             routing.model.cnf.add([-routing.model.active[name]])
     assert routing.routable() is False
-    with pytest.raises(RouterError, match="CP-SAT ended INFEASIBLE"):
+    with pytest.raises(RouterError, match="no routing to count Metal2 on"):
         routing.solve()
+    with pytest.raises(RouterError, match="CP-SAT ended INFEASIBLE"):
+        routing.model.solve(routing.literals)
 
 
 # reproducible under any hash seed
@@ -321,3 +323,71 @@ def test_placement_report_with_wrong_slots_fails(tmp_path, text, says):
     assert says in result.stderr
     assert not out.exists()
 
+
+
+# least Metal2 count
+class Counted:
+    """A solver stand-in whose routings hold as many Metal2 shapes as it is asked for, down to a floor."""
+
+    def __init__(self, floor, undecided=(), outputs=64):
+        self.floor = floor
+        self.undecided = set(undecided)
+        self.outputs = outputs
+        self.asked = []
+
+    def cardinality(self, literals, most):
+        return [1000 + index for index in range(min(self.outputs, len(literals)))]
+
+    def check(self, assumptions, conflicts):
+        limit = -assumptions[-1] - 1000
+        self.asked.append(limit)
+        if limit in self.undecided:
+            raise Unknown("undecided")
+        if limit < self.floor:
+            return False, {"answer": "unroutable", "conflicts": 5, "cpu_s": 0.0}
+        # a routing with one shape fewer than allowed, so that the descent takes several steps
+        count = max(self.floor, limit - 1)
+        return True, {"answer": "routable", "conflicts": 7, "cpu_s": 0.0, "model": list(range(1, count + 1))}
+
+
+def counted_model(floor, found, **options):
+    from kuplace.router.model import Model
+    model = Model.__new__(Model)
+    model.metal2 = list(range(1, 101))
+    model.sat_model = list(range(1, found + 1))
+    model.incremental = Counted(floor, **options)
+    return model
+
+
+def test_least_metal2_is_proved_by_a_refusal_just_below_it():
+    model = counted_model(floor=3, found=9)
+    report = model.least_metal2([])
+    assert report["count"] == 3 and report["proved_least"]
+    # bisection between the refused and the found: 4 gives a routing of 3, then 1 and 2 are refused
+    assert model.incremental.asked == [4, 1, 2]
+    assert [step["answer"] for step in report["steps"]] == ["routable", "unroutable", "unroutable"]
+    assert model.metal2_count(model.sat_model) == 3
+
+
+def test_least_metal2_without_metal2_needs_no_check():
+    model = counted_model(floor=0, found=0)
+    report = model.least_metal2([])
+    assert report == {"count": 0, "proved_least": True, "lower_bound": 0, "steps": []}
+
+
+def test_undecided_metal2_bound_is_not_a_proof():
+    model = counted_model(floor=3, found=9, undecided={1})
+    report = model.least_metal2([])
+    assert report["count"] == 3 and not report["proved_least"]
+    assert report["steps"][-1]["answer"] == "unknown"
+
+
+def test_metal2_count_past_the_counter_is_not_proved_least():
+    # the counter reaches 3 shapes; a refusal there says only that more than 3 are needed
+    model = counted_model(floor=5, found=9, outputs=4)
+    report = model.least_metal2([])
+    assert model.incremental.asked == [3]
+    assert report["count"] == 9 and not report["proved_least"]
+    model = counted_model(floor=4, found=5, outputs=5)
+    report = model.least_metal2([])
+    assert report["count"] == 4 and report["proved_least"] and model.incremental.asked == [2, 3, 4]

@@ -1,7 +1,8 @@
+import sys
 import time
 
 from kuplace.placer.fingers import fold
-from kuplace.geometry import slots as slot_positions
+from kuplace.geometry import geometry, slots as slot_positions
 from kuplace.router.catalogue import RouterError, candidates, frame, routed_nets
 from kuplace.router.model import Cnf, Model, Unknown
 from kuplace.rules.placement import split_gate_columns
@@ -42,14 +43,13 @@ class CellModel:
         assumptions = [] if rows is None else self.assumptions(rows, complete)
         if assumptions is None:
             return False
-        return self.model.routable(assumptions, conflicts)
+        return self.model.routable(assumptions, conflicts, guided=rows is not None and complete)
 
     def summary(self):
-        checker = self.model.checker()
+        size = self.model.size()
         return {"sites": self.sites, "slots": self.count, "candidate_shapes": len(self.shapes),
-                "device_shapes": len(self.frame.present), "variables": checker.variables,
-                "clauses": checker.clauses, "flow_variables": self.model.flows, "build_cpu_s": self.build_s,
-                "load_cpu_s": checker.load_s}
+                "device_shapes": len(self.frame.present), **size, "build_cpu_s": self.build_s,
+                "load_cpu_s": self.model.checker().load_s}
 
 
 class Routing:
@@ -59,7 +59,8 @@ class Routing:
         by_fet = {}
         for finger in fold(subckt):
             by_fet.setdefault(finger.fet, finger)
-        split = split_gate_columns(rows, by_fet, 1)
+        gap = geometry(rules).gap_slots
+        split = split_gate_columns(rows, by_fet, gap)
         if split:
             raise RouterError(f"{subckt.name}: columns {', '.join(map(str, split))} hold two gate nets beside no empty slot")
         self.subckt = subckt
@@ -71,15 +72,18 @@ class Routing:
         self.shapes = self.cell.shapes
         self.literals = self.cell.assumptions(rows, True)
         if self.literals is None:
-            used = max((slot_positions(row, by_fet, 1)[-1] + 1 for row in rows if row), default=0)
+            used = max((slot_positions(row, by_fet, gap)[-1] + 1 for row in rows if row), default=0)
             raise RouterError(f"{subckt.name}: {used} slots do not fit in {sites} sites")
         self.chosen = None
 
-    def routable(self):
-        return self.model.routable(self.literals)
+    def routable(self, start=None):
+        return self.model.routable(self.literals, guided=True, start=start)
 
-    def solve(self):
-        self.chosen = self.model.solve(self.literals)
+    def solve(self, conflicts=None, work=None, search=None):
+        """Least Metal2 count by SAT, then least wire length by CP-SAT at that count, from the SAT routing."""
+        self.metal2 = self.model.least_metal2(self.literals)
+        limits = {key: value for key, value in (("conflicts", conflicts), ("work", work)) if value is not None}
+        self.chosen = self.model.solve(self.literals, metal2=self.metal2["count"], search=search, **limits)
         return self.chosen
 
     def devices(self):
@@ -88,7 +92,9 @@ class Routing:
     def report(self):
         used = [self.model.shapes[name] for name in self.chosen or {}]
         return {
+            "model": self.cell.summary(),
             "sat": getattr(self.model, "sat_report", None),
+            "metal2_count": getattr(self.model, "metal2_report", None),
             "cp_sat": getattr(self.model, "cp_report", None),
             "candidate_shapes": len(self.shapes),
             "flow_variables": self.model.flows,
@@ -96,6 +102,7 @@ class Routing:
             "metal2_shapes": sum(1 for shape in used if shape.kind in ("metal2", "via")),
             "wire_nm": sum(shape.cost for shape in used if shape.kind in ("wire", "strap")),
             "detached_shapes_dropped": len(getattr(self.model, "dropped", ())),
+            "shapes": dict(sorted((self.chosen or {}).items())),
         }
 
 
@@ -131,7 +138,10 @@ class RoutabilityCheck:
 
     def begin(self, sites):
         self.sites = sites
-        self.cells[sites] = CellModel(self.subckt, sites, self.rules)
+        self.cells[sites] = cell = CellModel(self.subckt, sites, self.rules)
+        size = cell.summary()
+        print(f"{self.subckt.name}: {sites} sites, model of {size['variables']} variables and {size['clauses']} clauses, "
+              f"{size['flow_variables']} of them flow, built in {size['build_cpu_s']} s", file=sys.stderr, flush=True)
         return self.ask(None, "width")
 
     def ask(self, rows, kind):
@@ -146,7 +156,10 @@ class RoutabilityCheck:
             answer = None if complete else True
             report = {"answer": "unknown", "conflicts": self.complete_conflicts if complete else self.partial_conflicts}
         report.update({"sites": self.sites, "kind": kind})
+        if rows is not None:
+            report["rows"] = [[f"{fet}{'~' if flip else ''}" for fet, flip in row] for row in rows]
         self.reports.append(report)
+        print(f"  {kind} check: {report['answer']}, {report['conflicts']} conflicts", file=sys.stderr, flush=True)
         key = f"{kind}_{report['answer']}"
         self.tally[key] = self.tally.get(key, 0) + 1
         return answer

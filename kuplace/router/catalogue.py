@@ -95,7 +95,11 @@ def height(size, kind, width):
 
 def frame(cell, fingers, sites, rules, cnf):
     size = Dimensions(rules)
-    count = geometry(rules).slots_in(sites)
+    row = geometry(rules)
+    # the slot literals give a break exactly one empty slot
+    if row.gap_slots != 1:
+        raise RouterError(f"{cell}: a break takes {row.gap_slots} slots under these rules, and the router models one")
+    count = row.slots_in(sites)
     if count == 0:
         raise RouterError(f"{cell}: {sites} sites hold no slot")
     width = sites * size.site

@@ -1,10 +1,12 @@
 import time
-from itertools import combinations
 
 from ortools.sat.python import cp_model
+from pysat.card import ITotalizer
 from pysat.solvers import Cadical195
 
 from kuplace.router.catalogue import RouterError
+from kuplace.router.encode import at_most_one
+from kuplace.router.guide import Guide
 from kuplace.shapes import CONDUCTORS, Index, connected
 from kuplace.rules.functions import ENCLOSURES, REGISTRY, Exclusive, Forbid, NeedsAny
 
@@ -13,6 +15,13 @@ SAT_CONFLICTS = 500_000
 CP_CONFLICTS = 200_000
 CP_WORK = 60.0
 SEED = 1
+METAL2_KINDS = ("metal2", "via")
+# greatest Metal2 count that the cardinality bound can ask for, and the budget of each bound asked
+METAL2_BOUND = 64
+METAL2_CONFLICTS = 20_000
+# greedy routings tried before a check is asked whole, and the budget of each
+GUIDE_ROUNDS = 8
+GUIDE_CONFLICTS = 2_000
 
 
 class Unknown(RouterError):
@@ -109,31 +118,36 @@ class Cnf:
         if len(literals) > 1:
             self.groups.append(literals)
 
-    def balance(self, into, out):
-        """As many of the literals into a node hold as out of it, at most one each."""
-        self.at_most_one(into)
-        self.at_most_one(out)
-        self.balances.append((list(into), list(out)))
+    def passes(self, into, out):
+        """A node that a path enters and leaves once, or not at all, through one literal of its own."""
+        used = self.new()
+        self.at_most_one(list(into) + [-used])
+        self.at_most_one(list(out) + [-used])
+        self.add([-used] + list(into))
+        self.add([-used] + list(out))
+        self.balances.append((list(into), list(out), used))
 
     def encoded(self):
-        """Every constraint as clauses, with the counters' variables after the model's own."""
+        """Every constraint as clauses, with the encodings' variables after the model's own."""
         clauses = list(self.clauses)
         count = self.count
         for literals in self.groups:
-            if len(literals) <= 5:
-                clauses += [[-first, -second] for first, second in combinations(literals, 2)]
-                continue
-            # sequential counter
-            previous = literals[0]
-            for literal in literals[1:-1]:
-                count += 1
-                clauses += [[-previous, count], [-literal, count], [-previous, -literal]]
-                previous = count
-            clauses.append([-previous, -literals[-1]])
-        for into, out in self.balances:
-            clauses += [[-flow] + out for flow in into]
-            clauses += [[-flow] + into for flow in out]
+            more, count = at_most_one(literals, count)
+            clauses += more
         return clauses, count
+
+
+class Node:
+    """A node of the flow: one shape, or shapes that exclude one another, contracted.
+
+    Its net literals say which net its one active member carries, as in the
+    reference paper's contraction of contradicting routing shapes.
+    """
+
+    def __init__(self, name, members, nets):
+        self.name = name
+        self.members = members
+        self.nets = nets
 
 
 class Model:
@@ -148,22 +162,21 @@ class Model:
         if len(self.shapes) != len(frame.fixed) + len(shapes):
             raise RouterError(f"{cell}: two shapes share a name")
         self.cnf = frame.places.cnf
-        self.net_of = {}
         self.active = {}
         self.flows = 0
+        self.links = []
         self.build_shapes()
-        self.build_contacts()
+        self.find_contacts()
         self.build_rules(rules, names)
+        self.build_nodes()
+        self.build_contacts()
+        self.build_requires()
         self.build_flow()
+        self.metal2 = [self.active[name] for name, shape in sorted(self.shapes.items())
+                       if not shape.fixed and shape.kind in METAL2_KINDS]
+        self.drawn = {literal: name for name, literal in self.active.items()}
 
     # literals
-    def literal(self, shape, net):
-        if shape.fixed:
-            if net not in shape.nets:
-                return -self.cnf.true
-            return self.present.get(shape.name, self.cnf.true)
-        return self.net_of.get((shape.name, net), -self.cnf.true)
-
     def on(self, shape):
         if shape.fixed:
             return self.present.get(shape.name, self.cnf.true)
@@ -172,22 +185,13 @@ class Model:
     def always(self, shape):
         return shape.fixed and shape.name not in self.present
 
+    def routed(self, shape):
+        return [net for net in shape.nets if net in self.nets]
+
     def build_shapes(self):
-        routed = set(self.nets)
         for shape in self.shapes.values():
-            if shape.fixed:
-                continue
-            active = self.cnf.new()
-            self.active[shape.name] = active
-            choices = []
-            for net in shape.nets:
-                if net in routed:
-                    variable = self.cnf.new()
-                    self.net_of[(shape.name, net)] = variable
-                    choices.append(variable)
-                    self.cnf.add([-variable, active])
-            self.cnf.add([-active] + choices)
-            self.cnf.at_most_one(choices)
+            if not shape.fixed:
+                self.active[shape.name] = self.cnf.new()
 
         groups = {}
         for shape in self.shapes.values():
@@ -196,23 +200,11 @@ class Model:
         for members in groups.values():
             self.cnf.at_most_one(members)
 
-        # shapes that only some placements allow
-        for (name, net), literals in sorted(self.frame.requires.items(), key=str):
-            if net is None:
-                condition = self.active[name]
-            elif (name, net) in self.net_of:
-                condition = self.net_of[(name, net)]
-            else:
-                continue
-            for literal in literals:
-                self.cnf.add([-condition, literal])
-
     def conductors(self, shape):
         return [layer for layer in CONDUCTORS if shape.on(layer)]
 
-    def build_contacts(self):
-        """Shapes that touch carry one net: a short is refused apart from every spacing rule."""
-        self.links = []
+    def find_contacts(self):
+        """Pairs of shapes that touch on a conductor, in a fixed order."""
         drawn = [shape for shape in self.shapes.values() if self.conductors(shape) and (shape.nets or not shape.fixed)]
         order = {shape.name: number for number, shape in enumerate(drawn)}
         touching = set()
@@ -224,17 +216,10 @@ class Model:
             if self.always(first) and self.always(second):
                 continue
             self.links.append((first, second))
-            either = sorted(set(first.nets) | set(second.nets))
-            for net in either:
-                for other in either:
-                    if other != net:
-                        self.cnf.add([-self.literal(first, net), -self.literal(second, other)])
-            shared = set(first.nets) & set(second.nets) & set(self.nets)
-            if not shared:
-                self.cnf.add([-self.on(first), -self.on(second)])
 
     def build_rules(self, rules, names):
         self.rule_counts = {}
+        self.excluded = set()
         for constraint in rule_constraints(list(self.shapes.values()), rules, names):
             self.rule_counts[constraint.rule] = self.rule_counts.get(constraint.rule, 0) + 1
             if isinstance(constraint, Forbid):
@@ -247,25 +232,157 @@ class Model:
                 if self.always(first) and self.always(second) and not constraint.unless:
                     raise RouterError(f"{self.cell}: fixed shapes {first.name} and {second.name} break {constraint.rule}")
                 self.cnf.add([-self.on(first), -self.on(second)] + [self.on(self.shapes[name]) for name in constraint.unless])
+                if not constraint.unless:
+                    self.excluded.add(frozenset((first.name, second.name)))
             elif isinstance(constraint, NeedsAny):
                 shape = self.shapes[constraint.shape]
                 given = [-self.on(self.shapes[name]) for name in constraint.given]
                 self.cnf.add([-self.on(shape)] + given + [self.on(self.shapes[name]) for name in constraint.others])
 
+        # touching shapes without a common net never both appear
+        for first, second in self.links:
+            if not set(self.routed(first)) & set(self.routed(second)):
+                self.cnf.add([-self.on(first), -self.on(second)])
+                self.excluded.add(frozenset((first.name, second.name)))
+        for shape in self.shapes.values():
+            if shape.group and shape.kind == "stack":
+                for other in self.shapes.values():
+                    if other.group == shape.group and other.name != shape.name:
+                        self.excluded.add(frozenset((shape.name, other.name)))
+
+    def cliques(self):
+        """Optional shapes split into groups that pairwise exclude one another, greedily and in a fixed order."""
+        neighbours = {}
+        for pair in self.excluded:
+            first, second = sorted(pair)
+            if self.shapes[first].fixed or self.shapes[second].fixed:
+                continue
+            neighbours.setdefault(first, set()).add(second)
+            neighbours.setdefault(second, set()).add(first)
+        names = sorted((name for name, shape in self.shapes.items() if not shape.fixed),
+                       key=lambda name: (-len(neighbours.get(name, ())), name))
+        left = set(names)
+        found = []
+        for name in names:
+            if name not in left:
+                continue
+            members = [name]
+            left.discard(name)
+            options = sorted(neighbours.get(name, set()) & left,
+                             key=lambda other: (-len(neighbours[other] & left), other))
+            for other in options:
+                if all(other in neighbours[member] for member in members):
+                    members.append(other)
+                    left.discard(other)
+            found.append(sorted(members))
+        return found
+
+    def build_nodes(self):
+        """Flow nodes with one literal for each net that their active member may carry."""
+        cnf = self.cnf
+        self.nodes = {}
+        self.node_of = {}
+        for members in self.cliques():
+            shapes = [self.shapes[name] for name in members]
+            nets = sorted({net for shape in shapes for net in self.routed(shape)})
+            node = Node(members[0] if len(members) == 1 else f"group_{members[0]}", shapes, {})
+            for net in nets:
+                node.nets[net] = cnf.new()
+            cnf.at_most_one(list(node.nets.values()))
+            for shape in shapes:
+                cnf.add([-self.active[shape.name]] + [node.nets[net] for net in self.routed(shape)])
+            for net, literal in node.nets.items():
+                cnf.add([-literal] + [self.active[shape.name] for shape in shapes if net in self.routed(shape)])
+            self.nodes[node.name] = node
+            for shape in shapes:
+                self.node_of[shape.name] = node
+        for shape in self.shapes.values():
+            if shape.fixed and self.conductors(shape) and shape.nets:
+                present = self.on(shape)
+                node = Node(shape.name, [shape], {net: present for net in self.routed(shape)})
+                self.nodes[node.name] = node
+                self.node_of[shape.name] = node
+
+    def build_contacts(self):
+        """Touching shapes carry one net: a short is refused apart from every spacing rule.
+
+        Each pair of nodes that touch gets one literal, which holds only
+        where two of their members touch and are drawn, and then asks one net
+        of both: one clause for each net, not one for each pair of nets.
+        """
+        cnf = self.cnf
+        pairs = {}
+        for first, second in self.links:
+            if not set(self.routed(first)) & set(self.routed(second)):
+                continue
+            one, other = self.node_of[first.name], self.node_of[second.name]
+            if one is other:
+                continue
+            if one.name > other.name:
+                one, other, first, second = other, one, second, first
+            pairs.setdefault((one.name, other.name), []).append((first, second))
+
+        self.touch = {}
+        for (one_name, other_name), touching in sorted(pairs.items()):
+            one, other = self.nodes[one_name], self.nodes[other_name]
+            link = cnf.new()
+            self.touch[(one_name, other_name)] = link
+            for first, second in touching:
+                cnf.add([-self.on(first), -self.on(second), link])
+            # the link holds only over two drawn members that touch
+            partners = {}
+            for first, second in touching:
+                partners.setdefault(first.name, []).append(second)
+            cnf.add([-link] + [self.on(self.shapes[name]) for name in sorted(partners)])
+            for name, seconds in sorted(partners.items()):
+                cnf.add([-link, -self.on(self.shapes[name])] + [self.on(second) for second in seconds])
+            # one net over the link, asked from the side with fewer nets
+            side, across = (one, other) if len(one.nets) <= len(other.nets) else (other, one)
+            for net, literal in side.nets.items():
+                cnf.add([-link, -literal, across.nets.get(net, -cnf.true)])
+
+    def build_requires(self):
+        """Shapes that only some placements allow, on any net or on one."""
+        for (name, net), literals in sorted(self.frame.requires.items(), key=str):
+            shape = self.shapes[name]
+            if net is None:
+                condition = [-self.on(shape)]
+            elif net in self.node_of[name].nets:
+                node = self.node_of[name]
+                condition = [-node.nets[net]] if len(node.members) == 1 else [-self.on(shape), -node.nets[net]]
+            else:
+                continue
+            for literal in literals:
+                self.cnf.add(condition + [literal])
+
     def build_flow(self):
-        true = self.cnf.true
+        """One commodity from the root to each other terminal of a net, over the contracted nodes."""
+        cnf = self.cnf
+        self.arcs = {}
+        # a node joins the diffusion of a column only through a drawn stack of that column
+        hubs = {}
+        for node in self.nodes.values():
+            for shape in node.members:
+                if shape.kind == "stack":
+                    hubs.setdefault((node.name, shape.terminal), []).append(self.active[shape.name])
         for net, terminals in self.nets.items():
             edges = []
-            for first, second in self.links:
-                if net in first.nets and net in second.nets:
-                    edges.append((first.name, second.name, true))
+            for (one, other), link in self.touch.items():
+                if net in self.nodes[one].nets and net in self.nodes[other].nets:
+                    edges.append((one, other, link, True))
             # each column's diffusion joins the stacks on it
-            for shape in self.shapes.values():
-                if shape.kind == "stack" and net in shape.nets:
-                    edges.append((shape.terminal, shape.name, true))
+            for (name, hub), stacks in sorted(hubs.items()):
+                if net in self.nodes[name].nets:
+                    edges.append((name, hub, cnf.any_of(stacks), True))
             for key in terminals:
-                for node, condition in self.frame.attach[key]:
-                    edges.append((key, node, condition))
+                for target, condition in self.frame.attach[key]:
+                    if isinstance(target, tuple):
+                        edges.append((key, target, condition, False))
+                        continue
+                    node = self.node_of[target]
+                    if len(node.members) > 1:
+                        condition = cnf.all_of([condition, self.active[target]])
+                    edges.append((key, node.name, condition, False))
             root = terminals[0]
             for sink in terminals[1:]:
                 self.commodity(net, root, sink, edges)
@@ -275,12 +392,13 @@ class Model:
             if node[0] == "hub":
                 return self.frame.hubs.get(node[1:], {}).get(net, -self.cnf.true)
             return self.cnf.true
-        return self.literal(self.shapes[node], net)
+        return self.nodes[node].nets.get(net, -self.cnf.true)
 
     def commodity(self, net, source, sink, edges):
-        incoming, outgoing = {}, {}
-        blocked = -self.cnf.true
-        for first, second, condition in edges:
+        cnf = self.cnf
+        blocked = -cnf.true
+        arcs = []
+        for first, second, condition, inner in edges:
             if condition == blocked:
                 continue
             for tail, head in ((first, second), (second, first)):
@@ -291,27 +409,53 @@ class Model:
                     continue
                 if isinstance(head, tuple) and head[0] != "hub" and head not in (source, sink):
                     continue
-                literals = [self.node_literal(net, tail), self.node_literal(net, head), condition]
+                # a link between nodes carries its net on from the source, so it asks only the link
+                literals = [condition] if inner else [self.node_literal(net, tail), self.node_literal(net, head), condition]
                 if blocked in literals:
                     continue
-                flow = self.cnf.new()
-                self.flows += 1
-                for literal in literals:
-                    if literal != self.cnf.true:
-                        self.cnf.add([-flow, literal])
-                outgoing.setdefault(tail, []).append(flow)
-                incoming.setdefault(head, []).append(flow)
+                arcs.append((tail, head, literals))
+
+        incoming, outgoing = {}, {}
+        found = self.arcs.setdefault((net, source, sink), {})
+        for tail, head, literals in arcs:
+            flow = cnf.new()
+            found[(tail, head)] = flow
+            self.flows += 1
+            for literal in literals:
+                if literal != cnf.true:
+                    cnf.add([-flow, literal])
+            outgoing.setdefault(tail, []).append(flow)
+            incoming.setdefault(head, []).append(flow)
         if not outgoing.get(source) or not incoming.get(sink):
             raise RouterError(f"{self.cell}: net {net} has no path from {source} to {sink}")
-        self.cnf.add(list(outgoing[source]))
-        self.cnf.at_most_one(outgoing[source])
-        self.cnf.add(list(incoming[sink]))
-        self.cnf.at_most_one(incoming[sink])
+        cnf.add(list(outgoing[source]))
+        cnf.at_most_one(outgoing[source])
+        cnf.add(list(incoming[sink]))
+        cnf.at_most_one(incoming[sink])
         # nodes in a fixed order, so that a run is reproducible under any hash seed
         for node in sorted(set(incoming) | set(outgoing), key=str):
             if node in (source, sink):
                 continue
-            self.cnf.balance(incoming.get(node, []), outgoing.get(node, []))
+            cnf.passes(incoming.get(node, []), outgoing.get(node, []))
+
+    # reading an answer
+    def chosen_from(self, value):
+        """Active shapes with their nets, from a function that gives each literal's value."""
+        chosen = {}
+        for name, literal in self.active.items():
+            if not value(literal):
+                continue
+            node = self.node_of[name]
+            nets = [net for net, literal in node.nets.items() if value(literal)]
+            if len(nets) != 1:
+                raise RouterError(f"{self.cell}: shape {name} is drawn on {len(nets)} nets")
+            chosen[name] = nets[0]
+        return chosen
+
+    def size(self):
+        checker = self.checker()
+        return {"variables": checker.variables, "clauses": checker.clauses, "flow_variables": self.flows,
+                "nodes": len(self.nodes), "node_links": len(self.touch), "shape_links": len(self.links)}
 
     # solving
     def checker(self):
@@ -319,36 +463,147 @@ class Model:
             self.incremental = Incremental(self.cell, self.cnf)
         return self.incremental
 
-    def routable(self, assumptions=(), conflicts=None):
-        answer, self.sat_report = self.checker().check(list(assumptions), conflicts or SAT_CONFLICTS)
+    def routable(self, assumptions=(), conflicts=None, guided=False, start=None):
+        """Routability under the assumptions.
+
+        A guided check is first asked whole under a small budget, which
+        decides most refusals. It then asks whether a greedy routing of the
+        placement can be completed, with its shapes as assumptions. A refusal
+        names the shapes to blame, which the next greedy routing avoids. A
+        completion is a routing of the whole model, so it answers the check;
+        otherwise the check is asked whole again, with the last greedy routing
+        as the solver's phases. A known routing given as `start` (shape names
+        with their nets) serves as the phases instead.
+        """
+        checker = self.checker()
+        conflicts = conflicts or SAT_CONFLICTS
+        spent = 0
+        if start:
+            checker.solver.set_phases(self.phases_of(start))
+        elif guided:
+            try:
+                answer, report = checker.check(list(assumptions), min(GUIDE_CONFLICTS, conflicts))
+                self.sat_report = report
+                self.sat_model = self.sat_report.pop("model")
+                return answer
+            except Unknown:
+                spent = min(GUIDE_CONFLICTS, conflicts)
+            if getattr(self, "guide", None) is None:
+                self.guide = Guide(self)
+            self.guide.forget()
+            avoid = {}
+            for _ in range(GUIDE_ROUNDS):
+                budget = min(GUIDE_CONFLICTS, conflicts - spent)
+                if budget <= 0:
+                    break
+                phases = self.guide.phases(assumptions, checker.solver, avoid)
+                if not phases:
+                    break
+                checker.solver.set_phases(phases)
+                drawn = [literal for literal in phases if literal > 0 and literal in self.drawn]
+                try:
+                    answer, report = checker.check(list(assumptions) + drawn, budget)
+                except Unknown:
+                    spent += budget
+                    break
+                spent += report["conflicts"]
+                if answer:
+                    self.sat_report = {**report, "conflicts": spent, "guided": True}
+                    self.sat_model = self.sat_report.pop("model")
+                    return True
+                blamed = set(checker.solver.get_core() or ()) & set(drawn)
+                if not blamed:
+                    break
+                self.guide.learn(sorted(self.drawn[literal] for literal in blamed))
+                for literal in blamed:
+                    name = self.drawn[literal]
+                    avoid[name] = avoid.get(name, 0) + 1
+        if spent >= conflicts:
+            raise Unknown(f"{self.cell}: routability undecided within {conflicts} conflicts")
+        try:
+            answer, self.sat_report = checker.check(list(assumptions), conflicts - spent)
+        except Unknown:
+            raise Unknown(f"{self.cell}: routability undecided within {conflicts} conflicts") from None
+        self.sat_report["conflicts"] += spent
         self.sat_model = self.sat_report.pop("model")
         return answer
 
-    def solve(self, assumptions=(), conflicts=CP_CONFLICTS, work=CP_WORK, seed=SEED):
-        """Least wire length and Metal2 by CP-SAT; returns the active shapes with their nets."""
+    def phases_of(self, shapes):
+        """Phases that draw the given shapes on their nets and nothing else."""
+        found = [literal if name in shapes else -literal for name, literal in self.active.items()]
+        for node in self.nodes.values():
+            if node.members[0].fixed:
+                continue
+            nets = {shapes.get(shape.name) for shape in node.members} - {None}
+            found += [literal if net in nets else -literal for net, literal in node.nets.items()]
+        return found
+
+    def metal2_count(self, model):
+        chosen = set(literal for literal in model if literal > 0)
+        return sum(1 for literal in self.metal2 if literal in chosen)
+
+    def least_metal2(self, assumptions, conflicts=METAL2_CONFLICTS):
+        """Least count of Metal2 and Via1 shapes for a routable placement, by bisection.
+
+        Each step asks for at most k shapes between the greatest count
+        refused and the least found; a routing found lowers the upper end to
+        its own count, a refusal raises the lower end. The count is proved
+        least once k - 1 is refused. sat_model is left at a routing with the
+        least count found.
+        """
+        model = getattr(self, "sat_model", None)
+        if model is None:
+            raise RouterError(f"{self.cell}: no routing to count Metal2 on, as the SAT check found none")
+        checker = self.checker()
+        bound = checker.cardinality(self.metal2, METAL2_BOUND)
+        found = self.metal2_count(model)
+        low = 0
+        steps = []
+        while low < found:
+            limit = min((low + found - 1) // 2, len(bound) - 1)
+            if limit < low:
+                break
+            try:
+                answer, report = checker.check(list(assumptions) + [-bound[limit]], conflicts)
+            except Unknown:
+                steps.append({"at_most": limit, "answer": "unknown", "conflicts": conflicts})
+                break
+            steps.append({"at_most": limit, "answer": report["answer"], "conflicts": report["conflicts"],
+                          "cpu_s": report["cpu_s"]})
+            if answer:
+                model = report["model"]
+                found = self.metal2_count(model)
+            else:
+                low = limit + 1
+        self.sat_model = model
+        self.metal2_report = {"count": found, "proved_least": low == found, "lower_bound": low, "steps": steps}
+        return self.metal2_report
+
+    def solve(self, assumptions=(), conflicts=CP_CONFLICTS, work=CP_WORK, seed=SEED, metal2=None, search=None):
+        """Least wire length by CP-SAT, with the Metal2 count fixed when given; returns the active shapes with their nets."""
         model = cp_model.CpModel()
-        variables = [None] + [model.NewBoolVar(f"v{index}") for index in range(1, self.cnf.count + 1)]
+        variables = [None] + [model.new_bool_var(f"v{index}") for index in range(1, self.cnf.count + 1)]
 
         def lit(literal):
-            return variables[literal] if literal > 0 else variables[-literal].Not()
+            return variables[literal] if literal > 0 else ~variables[-literal]
 
         for clause in self.cnf.clauses:
-            model.AddBoolOr([lit(literal) for literal in clause])
+            model.add_bool_or([lit(literal) for literal in clause])
         for literals in self.cnf.groups:
-            model.AddAtMostOne([lit(literal) for literal in literals])
-        for into, out in self.cnf.balances:
-            for flow in into:
-                model.AddBoolOr([lit(-flow)] + [lit(literal) for literal in out])
-            for flow in out:
-                model.AddBoolOr([lit(-flow)] + [lit(literal) for literal in into])
+            model.add_at_most_one([lit(literal) for literal in literals])
+        for into, out, used in self.cnf.balances:
+            model.add(sum(lit(flow) for flow in into) == lit(used))
+            model.add(sum(lit(flow) for flow in out) == lit(used))
         for literal in assumptions:
-            model.AddBoolOr([lit(literal)])
+            model.add_bool_or([lit(literal)])
+        if metal2 is not None:
+            model.add(sum(lit(literal) for literal in self.metal2) <= metal2)
 
         # start from the routing of the SAT check
         for literal in getattr(self, "sat_model", None) or ():
             if abs(literal) <= self.cnf.count:
-                model.AddHint(variables[abs(literal)], literal > 0)
-        model.Minimize(sum(shape.cost * variables[self.active[shape.name]]
+                model.add_hint(variables[abs(literal)], literal > 0)
+        model.minimize(sum(shape.cost * variables[self.active[shape.name]]
                            for shape in self.shapes.values() if not shape.fixed and shape.cost))
 
         solver = cp_model.CpSolver()
@@ -356,20 +611,22 @@ class Model:
         solver.parameters.random_seed = seed
         solver.parameters.max_number_of_conflicts = conflicts
         solver.parameters.max_deterministic_time = work
+        for key, value in (search or {}).items():
+            setattr(solver.parameters, key, value)
         begin = time.process_time()
-        status = solver.Solve(model)
-        self.cp_report = {"status": solver.StatusName(status), "objective": solver.ObjectiveValue() if status in (cp_model.OPTIMAL, cp_model.FEASIBLE) else None,
-                          "bound": solver.BestObjectiveBound(), "conflicts": solver.NumConflicts(),
-                          "deterministic_time": round(solver.deterministic_time, 3),
-                          "cpu_s": round(time.process_time() - begin, 3)}
-        if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-            raise RouterError(f"{self.cell}: CP-SAT ended {solver.StatusName(status)}")
-        chosen = {}
-        for (name, net), variable in self.net_of.items():
-            if solver.BooleanValue(variables[variable]):
-                chosen[name] = net
+        status = solver.solve(model)
+        found = status in (cp_model.OPTIMAL, cp_model.FEASIBLE)
+        objective = solver.objective_value if found else None
+        bound = solver.best_objective_bound
+        self.cp_report = {"status": solver.status_name(status), "objective": objective, "bound": bound,
+                          "gap": round((objective - bound) / objective, 4) if found and objective else None,
+                          "conflicts": solver.num_conflicts, "deterministic_time": round(solver.deterministic_time, 3),
+                          "cpu_s": round(time.process_time() - begin, 3), "metal2": metal2, "search": dict(search or {})}
+        if not found:
+            raise RouterError(f"{self.cell}: CP-SAT ended {solver.status_name(status)}")
+        chosen = self.chosen_from(lambda literal: solver.boolean_value(lit(literal)))
         self.devices = [shape for shape in self.frame.fixed
-                        if shape.name not in self.present or solver.BooleanValue(lit(self.present[shape.name]))]
+                        if shape.name not in self.present or solver.boolean_value(lit(self.present[shape.name]))]
         self.dropped = self.detached(chosen)
         return {name: net for name, net in chosen.items() if name not in self.dropped}
 
@@ -408,6 +665,18 @@ class Incremental:
         self.load_s = round(time.process_time() - begin, 3)
         self.conflicts = 0
         self.calls = 0
+        self.bound = None
+
+    def cardinality(self, literals, most):
+        """Outputs of a totalizer over the literals: asserting -output[k] allows at most k of them."""
+        if self.bound is None:
+            totalizer = ITotalizer(lits=literals, ubound=most + 1, top_id=self.variables)
+            for clause in totalizer.cnf.clauses:
+                self.solver.add_clause(clause)
+            self.variables = totalizer.top_id
+            self.clauses += len(totalizer.cnf.clauses)
+            self.bound = list(totalizer.rhs)
+        return self.bound
 
     def check(self, assumptions, conflicts):
         begin = time.process_time()

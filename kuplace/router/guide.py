@@ -1,0 +1,233 @@
+import heapq
+
+PASSES = 30
+PENALTY = 2000
+HISTORY = 1000
+
+
+class Guide:
+    """A greedy routing of one placement, given to the SAT solver as the phases of its decisions.
+
+    Each net is routed in turn, terminal after terminal, by the cheapest path
+    over shapes that the placement allows and that no other net's shapes
+    exclude. Design rules between shapes of one net and the area rules are
+    not looked at, so the routing is a start, not an answer. The solver
+    decides on these phases first and mends them by its own conflicts; an
+    answer found this way is as exact as any other, and a refusal is not
+    affected by phases at all.
+    """
+
+    def __init__(self, model):
+        self.model = model
+        shapes = model.shapes
+        self.neighbours = {}
+        for first, second in model.links:
+            self.neighbours.setdefault(first.name, set()).add(second.name)
+            self.neighbours.setdefault(second.name, set()).add(first.name)
+        for shape in shapes.values():
+            if shape.kind == "stack":
+                hub = shape.terminal
+                self.neighbours.setdefault(shape.name, set()).add(hub)
+                self.neighbours.setdefault(hub, set()).add(shape.name)
+        self.excludes = {}
+        for pair in model.excluded:
+            first, second = sorted(pair)
+            self.excludes.setdefault(first, set()).add(second)
+            self.excludes.setdefault(second, set()).add(first)
+        for node in model.nodes.values():
+            for shape in node.members:
+                self.excludes.setdefault(shape.name, set()).update(other.name for other in node.members if other is not shape)
+        self.forget()
+
+    def forget(self):
+        """Start a new placement: what the solver refused under the last one no longer holds."""
+        self.refused = set()
+        self.learned = {}
+
+    def learn(self, names):
+        """Shapes that the solver refused together under this placement: one alone is not drawn again, two not together."""
+        if len(names) == 1:
+            self.refused.add(names[0])
+        elif len(names) == 2:
+            first, second = names
+            self.learned.setdefault(first, set()).add(second)
+            self.learned.setdefault(second, set()).add(first)
+
+    def excluded_by(self, name):
+        return self.excludes.get(name, set()) | self.learned.get(name, set())
+
+    def value(self, literal):
+        if literal in self.true:
+            return True
+        if -literal in self.true:
+            return False
+        return None
+
+    def carries(self, name, net):
+        """Whether a shape or hub may be drawn on a net under the placement."""
+        model = self.model
+        if isinstance(name, tuple):
+            literal = model.frame.hubs.get(name[1:], {}).get(net)
+            return literal is not None and self.value(literal) is not False
+        shape = model.shapes[name]
+        if net not in shape.nets:
+            return False
+        if shape.fixed:
+            return self.value(model.on(shape)) is not False
+        if name in self.refused:
+            return False
+        node = model.node_of[name]
+        if net not in node.nets or self.value(node.nets[net]) is False or self.value(model.active[name]) is False:
+            return False
+        return all(self.value(literal) is not False for literal in model.frame.requires.get((name, net), ()))
+
+    def targets(self, key):
+        return {target for target, condition in self.model.frame.attach[key] if self.value(condition) is True}
+
+    def route(self, net, tree, goal, blocked):
+        """Cheapest path from the tree to a goal; a shape that another net blocks costs a penalty."""
+        model = self.model
+        distance = {name: 0 for name in tree}
+        before = {}
+        queue = [(0, str(name), name) for name in sorted(tree, key=str)]
+        heapq.heapify(queue)
+        while queue:
+            cost, _, name = heapq.heappop(queue)
+            if cost > distance.get(name, cost):
+                continue
+            if name in goal:
+                path = [name]
+                while path[-1] in before:
+                    path.append(before[path[-1]])
+                return path[::-1]
+            for other in sorted(self.neighbours.get(name, ()), key=str):
+                if not self.carries(other, net):
+                    continue
+                if isinstance(other, tuple) or model.shapes[other].fixed:
+                    step = 1
+                else:
+                    step = 1 + model.shapes[other].cost + HISTORY * (self.history.get(other, 0) + self.avoid.get(other, 0))
+                    if other in blocked:
+                        step += PENALTY * (1 + self.history.get(other, 0))
+                if cost + step < distance.get(other, cost + step + 1):
+                    distance[other] = cost + step
+                    before[other] = name
+                    heapq.heappush(queue, (cost + step, str(other), other))
+        return None
+
+    def blocked(self, net):
+        """Shapes that the other nets' shapes take, touch or exclude, and that the net's own exclude."""
+        found = set()
+        for name, owner in self.used.items():
+            if owner != net:
+                found.add(name)
+                found.update(self.neighbours.get(name, ()))
+            found.update(self.excluded_by(name))
+        return found
+
+    def clashes(self):
+        """Drawn shapes that another drawn shape excludes, or that touch a shape of another net."""
+        found = set()
+        for name, net in self.used.items():
+            for other in self.excluded_by(name):
+                if other in self.used:
+                    found.update((name, other))
+            for other in self.neighbours.get(name, ()):
+                if other in self.used and self.used[other] != net:
+                    found.update((name, other))
+        return found
+
+    def route_net(self, net):
+        """Rip up one net and route it again, terminal after terminal, from its root."""
+        model = self.model
+        self.used = {name: owner for name, owner in self.used.items() if owner != net}
+        blocked = self.blocked(net)
+        terminals = model.nets[net]
+        tree = set(self.targets(terminals[0]))
+        for key in terminals[1:]:
+            goal = self.targets(key)
+            if tree & goal or not goal:
+                continue
+            path = self.route(net, tree, goal, blocked)
+            if path is None:
+                self.missed.append((net, key))
+                continue
+            for name in path:
+                if not isinstance(name, tuple) and not model.shapes[name].fixed:
+                    self.used[name] = net
+                    blocked.update(self.excluded_by(name))
+            tree.update(path)
+        return tree
+
+    def phases(self, assumptions, solver, avoid=None):
+        """Literals of the greedy routing under a placement, for set_phases; None when propagation fails.
+
+        Shapes in `avoid` cost more in proportion to their count, so that a
+        routing that the solver refused can be steered away from.
+        """
+        model = self.model
+        self.avoid = avoid or {}
+        ok, implied = solver.propagate(assumptions=list(assumptions))
+        if not ok:
+            return None
+        self.true = set(implied) | set(assumptions) | {model.cnf.true}
+        order = sorted(model.nets, key=lambda net: (-len(model.nets[net]), net))
+        self.used, self.history = {}, {}
+        best = None
+        # negotiated congestion: each pass routes every net again against the others, and a shape
+        # that two nets fought over costs more in every later pass
+        for _ in range(PASSES):
+            self.missed = []
+            trees = {net: self.route_net(net) for net in order}
+            clashes = self.clashes()
+            score = (len(self.missed), len(clashes))
+            if best is None or score < best[0]:
+                best = (score, dict(self.used), trees, list(self.missed))
+            if score == (0, 0):
+                break
+            for name in clashes:
+                self.history[name] = self.history.get(name, 0) + 1
+        (_, self.clashed), self.used, trees, self.missed = best
+
+        found = []
+        for name, literal in model.active.items():
+            found.append(literal if name in self.used else -literal)
+        for node in model.nodes.values():
+            if node.members[0].fixed:
+                continue
+            nets = {self.used.get(shape.name) for shape in node.members} - {None}
+            for net, literal in node.nets.items():
+                found.append(literal if net in nets else -literal)
+        for (net, source, sink), arcs in model.arcs.items():
+            path = set(self.path(net, trees.get(net, set()), source, sink))
+            found += [flow if arc in path else -flow for arc, flow in arcs.items()]
+        return found
+
+    def path(self, net, tree, source, sink):
+        """Arcs between flow nodes along the tree from the source to the sink."""
+        model = self.model
+        starts, goal = self.targets(source), self.targets(sink)
+        before = {name: None for name in starts if name in tree}
+        queue = sorted(before, key=str)
+        reached = None
+        while queue:
+            name = queue.pop(0)
+            if name in goal:
+                reached = name
+                break
+            for other in sorted(self.neighbours.get(name, ()), key=str):
+                if other in tree and other not in before:
+                    before[other] = name
+                    queue.append(other)
+        if reached is None:
+            return []
+        names = [reached]
+        while before[names[-1]] is not None:
+            names.append(before[names[-1]])
+        nodes = [source]
+        for name in reversed(names):
+            node = name if isinstance(name, tuple) else model.node_of[name].name
+            if node != nodes[-1]:
+                nodes.append(node)
+        nodes.append(sink)
+        return list(zip(nodes, nodes[1:]))

@@ -2,7 +2,7 @@
 
 kuplace is a generator and library of physical-only and spare standard cells for IHP SG13G2. Its cells sit in the kit's 3.78 um row beside sg13g2_stdcell and abut it in every flip. Each cell starts as a CDL netlist written for it, is drawn by a generated KLayout Python script, is characterised with ngspice on the netlist that the sign-off extraction writes, and ships with LEF, Liberty at two corners and Verilog.
 
-The library now holds four physical cells, ku_fill_16, ku_fill_3, ku_decap_16 and ku_decap_32, which pass signoff's drc, abutment, lvs, pex, lef, liberty, logic and rebuilt checks and their specification rows. signoff's original check compares the two decaps with every kit cell and leaves out the fillers, which hold no device. ku_antdiode_2, two antenna diodes placed by a CP-SAT model of its own, passes the same checks, original included, and its two specification rows. ku_tiehilo_1, the first logic cell, is placed and routed by the project's placer and router and passes signoff's drc, abutment, lvs, pex, lef, original, liberty, logic and rebuilt checks and its area goal of 1.92 um. The routed block in block/ holds all six and passes signoff's routed check. The other four logic cells have their netlists and a placement on geometry alone. Their routing, layout and views and the test die are listed as open items in signoff/pending.
+The library now holds four physical cells, ku_fill_16, ku_fill_3, ku_decap_16 and ku_decap_32, which pass signoff's drc, abutment, lvs, pex, lef, liberty, logic and rebuilt checks and their specification rows. signoff's original check compares the two decaps with every kit cell and leaves out the fillers, which hold no device. ku_antdiode_2, two antenna diodes placed by a CP-SAT model of its own, passes the same checks, original included, and its two specification rows. ku_tiehilo_1, the first logic cell, is placed and routed by the project's placer and router and passes signoff's drc, abutment, lvs, pex, lef, original, liberty, logic and rebuilt checks and its area goal of 1.92 um. The routed block in block/ holds all six and passes signoff's routed check. ku_spare_mux2 is placed, routed and characterised, and passes the same cell checks but its area goal. The other three logic cells are placed by the search with the router's checks in every build. Their routing, layout and views and the test die are listed as open items in signoff/pending.
 
 ## Set-up
 
@@ -48,17 +48,17 @@ signoff runs no antenna rules, so `make antenna` runs the kit's antenna deck (ru
 
 ## Logic cells
 
-The logic cells are static CMOS netlists in cells/, drawn from the FET counts of the first release. Each FET gate sits on a signal, never on VDD or VSS. ku_tiehilo_1 and ku_spare_mux2 are placed, routed and drawn at the widths below. The other widths are the placer's, on geometry and the rule for columns of two gate nets (see Placement), which routing may widen, so their area goals stay open until the cells are routed and drawn. These widths were printed by `make` on the commit that added that rule ("Placement keeps the rule for columns of two gate nets").
+The logic cells are static CMOS netlists in cells/, drawn from the FET counts of the first release. Each FET gate sits on a signal, never on VDD or VSS. ku_tiehilo_1 and ku_spare_mux2 are placed, routed and drawn at the widths below. The other three are placed by the search with the router's checks in every build (see Placement and Routing), and each width below holds a placement that the SAT check found routable, but they are not routed and drawn yet, so their area goals stay open. The widths are those of placements/, which the build must reproduce.
 
 | cell | function | FETs | fingers, PMOS + NMOS | placed width | nearest kit cells |
 |---|---|---|---|---|---|
 | ku_tiehilo_1 | HI = 1, LO = 0 | 4 | 2 + 2 | 4 sites (1.92 um), routed | sg13g2_tiehi with sg13g2_tielo (8 sites) |
 | ku_spare_mux2 | X = S ? A1 : A0 | 12 | 6 + 6 | 11 sites (5.28 um), routed; 10 on geometry, diffusion bound 8 | sg13g2_mux2_1 (10 sites) |
-| ku_spare_a | Y1 = !(A1 & B1), Y2 = !(A2 \| B2), Y3 = !A3 | 10 | 5 + 5 | 8 sites (diffusion bound 7) | sg13g2_nand2_1, sg13g2_nor2_1 and sg13g2_inv_1 (11 sites) |
-| ku_nand2_ro_4 | Y = !(A & B) at drive 4 | 4 | 8 + 8 | 10 sites | sg13g2_nand2_2 (6 sites) |
-| ku_inv_ro_8 | Y = !A at drive 8 | 2 | 8 + 8 | 10 sites | sg13g2_inv_8 (10 sites) |
+| ku_spare_a | Y1 = !(A1 & B1), Y2 = !(A2 \| B2), Y3 = !A3 | 10 | 5 + 5 | 8 sites, searched; 7 refused by the placement rule | sg13g2_nand2_1, sg13g2_nor2_1 and sg13g2_inv_1 (11 sites) |
+| ku_nand2_ro_4 | Y = !(A & B) at drive 4 | 4 | 8 + 8 | 10 sites, searched, equal to its gap bound | sg13g2_nand2_2 (6 sites) |
+| ku_inv_ro_8 | Y = !A at drive 8 | 2 | 8 + 8 | 10 sites, searched, equal to its gap bound | sg13g2_inv_8 (10 sites) |
 
-ku_spare_mux2 is routed at 11 sites, one more than sg13g2_mux2_1, so its area goal stays open in signoff/pending. Its search is the placer's with the router's checks (see Placement and Routing), made by `make search` into placements/ku_spare_mux2.json, which records every width, check and answer. At 8 and 9 sites no placement keeps the rule for columns of two gate nets. At 10 sites four complete checks ran out of their budget of 100,000 conflicts, so 10 sites is undecided, not refused. At 11 sites one better placement was undecided and the next was routable. The search took 941 s of CPU and its final routing 105 s more. Because that is too long for every build, `make` routes the committed placement again (about 5 min of SAT check and 2 min of CP-SAT), and CI does not run the search. Both points stand in signoff/pending. The routing uses 31 Metal2 shapes, vias included, where the kit's cell uses none, because CP-SAT stops at its limit with a cost far above its bound (73,444 against 800, build/route/ku_spare_mux2.json).
+ku_spare_mux2 is routed at 11 sites, one more than sg13g2_mux2_1, so its area goal stays open in signoff/pending. Its placement is the one that the first router's search found (commit 83eccfb): at 8 and 9 sites no placement keeps the rule for columns of two gate nets, at 10 sites four complete checks ran out of their budget of 100,000 conflicts, so 10 sites is undecided, not refused, and at 11 sites one better placement was undecided and the next was routable. That search took 941 s of CPU. The search on the compact model was tried in this session's development runs and spent about 8 minutes of CPU on the first undecided check at 10 sites alone, so it is still too long for every build: `make` routes the placement kept in placements/ku_spare_mux2.json, `make search` runs the whole search outside CI, and both points stand in signoff/pending. The kept file also holds the shapes of the routing made from it, from which the next SAT check of the same placement starts (see Routing). The first kept routing started from a routing of the first router's model on the same placement. The Metal2 count of the routing and whether it is proved least are given in build/route/ku_spare_mux2.json and doc/budget.md, and the kit's cell uses no Metal2.
 
 Liberty for ku_spare_mux2 comes from its extracted netlist at both corners, with S to X split by `when`. tests/test_internal_power.py compares the internal energy of A0 to X and of S to X (when A0&!A1) at the middle table point with a second ngspice run that integrates the supply current over the edge, on the schematic and on the extracted netlist, within 2 %. The same runs give the energy of an input edge while X holds (S with A0 and A1 both high), which Liberty does not carry yet: about -0.2 fJ on the rising edge of S and 6.5 fJ on the falling edge at typical, on the schematic. The test holds both figures to within 0.05 fJ, a margin that a factor of 2 or a swapped edge would fall outside.
 
@@ -66,7 +66,7 @@ ku_nand2_ro_4 has four times and ku_inv_ro_8 eight times the width of every FET 
 
 ## Placement
 
-`python -m kuplace.placer --cdl cells/NAME.cdl --out build/placement/NAME.json` places the FETs of a logic cell in one PMOS row over one NMOS row, and `make` runs it for the five logic cells. Each FET is folded into the least number of equal fingers that fit its diffusion band (1.12 um for PMOS, 0.74 um for NMOS), and the CDL's ng times m must equal that number.
+`python -m kuplace.placer --cdl cells/NAME.cdl --out NAME.json` places the FETs of a logic cell in one PMOS row over one NMOS row on geometry alone. The build places every logic cell by the same search with the router's checks (`python -m kuplace.search` or `python -m kuplace.layout`, see Routing). Each FET is folded into the least number of equal fingers that fit its diffusion band (1.12 um for PMOS, 0.74 um for NMOS), and the CDL's ng times m must equal that number.
 
 A row is a sequence of slots of one contacted gate pitch, 0.51 um (the gate length of 0.13 um plus Cnt.a and twice Cnt.f). Neighbouring fingers share their diffusion when their facing nets are equal. Otherwise a break is inserted, which costs one slot, because the two Activ ends (Cnt.f + Cnt.a + Cnt.c each) and Act.b between them take 0.89 um against 0.38 um for a shared contact. A row of n slots is (n - 1) 0.51 + 0.13 + 2 x 0.34 + 0.21 um wide, with half of Act.b on each side of the cell, and the width is rounded up to whole sites of 0.48 um. One slot gives 3 sites, two 4 sites, four 6 sites and eight 10 sites, as sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand2_2 and sg13g2_inv_8 have.
 
@@ -81,13 +81,13 @@ The search is a depth-first branch and bound over the PMOS row and then the NMOS
 
 A column whose PMOS and NMOS gates are different nets needs two gate contacts, which do not fit between the bands at the contacted gate pitch. Such a column is legal only beside an empty slot, one that holds no finger in either row, into which one contact moves. kuplace/rules/placement.py holds this rule, and the placer refuses a complete placement that breaks it before any routability check, while the router refuses to route one. The rule leaves the objective as it is, so the misalignment cost still counts. It takes ku_spare_mux2 from its diffusion bound of 8 sites to 10, the width of sg13g2_mux2_1, by placement alone, and ku_spare_a from 7 sites to 8. The enumeration test checks that each enumerated optimum keeps to the rule, with code of its own, so that it is also the best placement that keeps to it.
 
-Without a routability check (`python -m kuplace.placer`) the search ends there, and the report says that no check was made. With the router's check (`python -m kuplace.layout`) each width is tried in turn from the lower bound up, at most four sites above it. At each width every placement that keeps the placement rule and fits is listed and sorted by the objective. The router's model of that width is asked first whether any placement of the width is routable at all, then each listed placement in turn, its PMOS row first as a partial placement. The first placement that is routable is the best of its width, and the first width that holds one is the cell's. A PMOS row that the partial check refuses takes all its placements with it. A complete check that runs out of its budget is undecided: that placement is neither taken nor counted as unroutable, and the search goes on to the next. A width stops after 400 complete checks or 4 undecided ones, and one that stops so, or that has undecided placements and no routable one, is recorded as undecided before the next width is tried. A routable placement found after undecided ones is recorded as the best of the decided placements. Each report in build/placement/ and build/route/ gives the placement, the cell's width (sites times 0.48 um) and, as row_um, the width of the rows' used slots, the objective, the lower bound, the nodes visited, and for each width the placements listed, the checks made and their answers.
+Without a routability check (`python -m kuplace.placer`) the search ends there, and the report says that no check was made. With the router's check (`python -m kuplace.search`) each width is tried in turn from the lower bound up, at most four sites above it. At each width every placement that keeps the placement rule and fits is listed and sorted by the objective. The router's model of that width is asked first whether any placement of the width is routable at all, then each listed placement in turn, its PMOS row first as a partial placement. The first placement that is routable is the best of its width, and the first width that holds one is the cell's. A PMOS row that the partial check refuses takes all its placements with it. A complete check that runs out of its budget is undecided: that placement is neither taken nor counted as unroutable, and the search goes on to the next. A width stops after 400 complete checks or 4 undecided ones, and one that stops so, or that has undecided placements and no routable one, is recorded as undecided before the next width is tried. A routable placement found after undecided ones is recorded as the best of the decided placements. Each report in build/search/ and build/route/ gives the placement, the cell's width (sites times 0.48 um) and, as row_um, the width of the rows' used slots, the objective, the lower bound, the nodes visited, and for each width the placements listed, the checks made and their answers.
 
 tests/test_enumeration.py enumerates every finger order and flip of ku_tiehilo_1, ku_nand2_ro_4, ku_inv_ro_8 and eight small cases (an inverter, NAND2, NOR2 and AOI21 at drive 1 and folded at drive 2) in NumPy, with code of its own for the objective, and compares the optimum with the placer's. For ku_nand2_ro_4 that is 17,920 rows of each type and 3.2e8 pairs. The planted fault tests/faults/bound_plus_one.patch adds one to gaps1, and signoff's faults check requires the enumeration test to fail on it for ku_inv_ro_8 and ku_nand2_ro_4. Two more faults are planted on ku_spare_mux2. tests/faults/drop_m1_spacing.patch takes the checking function of M1.b out of the router, and its build routes the clean build's placement of the cell again (`python -m kuplace.layout --placement build/route/ku_spare_mux2.json`), so that signoff's drc must fail on the cell. tests/faults/swap_mux_s_a0.patch swaps the labels of S and A0 in the cell's layout script, and signoff's lvs and logic must fail on it, in two entries of the same patch.
 
 ## Routing
 
-`python -m kuplace.layout --cdl cells/NAME.cdl --out build/layout/NAME.py --report build/route/NAME.json` places a logic cell, routes the placement and writes its layout script, a generated file in the form of the physical cells' scripts. `make` runs it for ku_tiehilo_1, and `make refresh` copies the script into layout/. The report gives the placement, the routability checks and the solvers' figures.
+`python -m kuplace.layout --cdl cells/NAME.cdl --out build/layout/NAME.py --report build/route/NAME.json --search build/search/NAME.json` places a logic cell by the placer's search with the router's checks, routes the placement found and writes its layout script, a generated file in the form of the physical cells' scripts. `python -m kuplace.search --cdl cells/NAME.cdl --out build/search/NAME.json` runs the same search alone. `make` runs the first for ku_tiehilo_1 and ku_spare_mux2 and the second for ku_spare_a, ku_nand2_ro_4 and ku_inv_ro_8, so every logic cell's placement is searched again from its CDL in every build and no committed placement is an input. The search report records every width with its model size and answer and every check with its placement, conflicts and answer. placements/NAME.json holds the report that the build must reproduce, copied by `make refresh`, and tests/test_search.py fails when the build's report differs from it in anything but CPU time. The routing report adds the solvers' figures.
 
 The router's model is built once for each cell and width. A width of W sites holds the most slots whose row fits in it, and the finger positions are literals of the model: one literal for each finger, slot and flip, with one position for each finger and at most one finger in each slot. The fingers of one FET keep their order from left to right. Every shape that a placement may fix is in the model with a literal that holds exactly when the placement draws it: each finger's Activ at each width of its row, shortened at a column that a narrower finger shares, and the gate lines of a slot, joined through the gap where both gates of the slot are one net. The rails are always there. The placement rule for columns of two gate nets is a clause of the same model, and a column's diffusion carries the one net of the fingers beside it. A finger narrower than its band sits at the rail side, so that its gate line reaches the gap between the bands beside no Activ.
 
@@ -106,7 +106,11 @@ Every shape that is used carries one net, and two shapes that touch carry the sa
 
 Each net is wired as a multicommodity flow from one root terminal to each of its others. The terminals are the source, drain and gate of every finger, the rail of a supply and the pin of a signal. A finger's source or drain joins the diffusion of its column under the literal of the finger's position, and the diffusion of a column joins the contact stacks on it, so two fingers that share a column need no wire between them. A gate joins the gate line of its slot. The root is the rail, or else the first finger terminal by name, and never a pin, because a pin joins every pad of its net and paths through it would leave the net in pieces. Every signal pin has a pad, so it holds a Via1 landing on the track grid, and the LEF writer refuses a pin that does not. The pad need not be clear of the cell's own Metal2, which its LEF gives as an obstruction, and on ku_spare_mux2 the cell's Metal2 comes within M2.b of the Metal2 of a via on the centre of pin A0's pad, so OpenROAD finds no access point on A0. A rule that kept Metal2 away from the pad through which each pin is reached was tried, and with it the routing of the committed placement stayed undecided within 500,000 conflicts, so it is not in the model and the cell's pin access is an open item.
 
-Routability is a SAT question for Cadical195 from PySAT, which keeps one solver for each width and asks it again under the literals of each placement, so that clauses learned on one placement serve the next. The question for a whole width (no literals) and for a partial placement (the PMOS row, with the breaks inside it empty) gets a budget of 2,000 conflicts, and an undecided answer cuts nothing. A complete placement gets 100,000 conflicts in the search. A placement given to the layout command must name each finger at the slot that its row gives it, or the run fails. It is checked once under 500,000 conflicts, and an undecided answer there fails the run. The chosen placement is then routed by OR-Tools CP-SAT on the same model with the placement's literals fixed, with one worker, seed 1, 200,000 conflicts and 60 units of deterministic time, for the least cost: wire length in nm, four times that for Metal2, 2,000 for a via, 200 for a gate contact and 100 for a pad or for a contact missing from a full stack. A status other than OPTIMAL or FEASIBLE fails the run. A shape of the answer that reaches no device or rail carries nothing, and it is left out of the layout and counted in the report.
+The flow runs over nodes rather than shapes. Shapes that exclude one another (two stacks of one column, a wire and a contact closer than M1.b, two shapes that touch without a common net) are grouped greedily into cliques, in a fixed order, and each clique is one node of the flow whose members are drawn at most one at a time, as in the reference paper's contraction of routing shapes (Routing, section on routing shapes). A node has one literal for each net its members may carry. Two nodes that touch get one link literal, which holds only where two of their members touch and are drawn and then asks both nodes for one net, with one clause for each net. Each commodity has a flow literal for each direction of each link whose nodes may carry its net, and a flow into a node needs only the link, because the net travels along the path from the source. A node on a path is entered once and left once, through a literal of its own for each commodity. Each at-most-one group is encoded pairwise, by a sequential counter, by the two-product encoding or bitwise, whichever has the fewest clauses and variables together for its size (kuplace/router/encode.py, tests/test_encode.py), and CP-SAT takes the groups and the flow balances as its own constraints.
+
+Routability is a SAT question for Cadical195 from PySAT, which keeps one solver for each width and asks it again under the literals of each placement, so that clauses learned on one placement serve the next. The question for a whole width (no literals) and for a partial placement (the PMOS row, with the breaks inside it empty) gets a budget of 2,000 conflicts, and an undecided answer cuts nothing. A complete placement gets 100,000 conflicts in the search. Its check is first asked whole under 2,000 of them, which decides most refusals. Then a greedy router (kuplace/router/guide.py) routes the placement net by net over the shapes that it allows, with negotiated costs for shapes that two nets want, and the solver is asked whether that routing can be completed, with its shapes as assumptions, under 2,000 conflicts. A refusal names the shapes to blame, which the next greedy routing avoids, for up to eight rounds. A completion is a routing of the whole model and answers the check. Otherwise the check is asked whole once more with the rest of its budget and the last greedy routing as the solver's preferred phases. The guide changes where the solver looks first, never what it may answer. A placement given to the layout command must name each finger at the slot that its row gives it, or the run fails. It is checked once under 500,000 conflicts, and an undecided answer there fails the run.
+
+The chosen placement is routed in two steps on the same model. The count of Metal2 and Via1 shapes comes first: a totalizer over their literals, added to the solver of the width, is asked for at most k - 1 shapes with k the count of the last routing found, until the solver refuses, which proves k least. A count above the totalizer's 64 outputs or a bound left undecided is reported as not proved. OR-Tools CP-SAT then minimises the rest of the cost with the Metal2 count fixed and the least-count routing as its hint, with one worker, seed 1, 200,000 conflicts and 60 units of deterministic time: wire length in nm, 200 for a gate contact and 100 for a pad or for a contact missing from a full stack (Metal2 at four times its length and 2,000 for a via stay in the cost, at a fixed count). A status other than OPTIMAL or FEASIBLE fails the run. The report gives the proved count, and the status, objective, bound and gap of the wire cost. The flow relaxation gives CP-SAT a weak bound, so the gap is printed and is not an open item. A shape of the answer that reaches no device or rail carries nothing, and it is left out of the layout and counted in the report.
 
 Horizontal Metal2 runs across the kit's preferred direction for Metal2 (vertical, 0.48 um pitch), and each such wire blocks the block's Metal2 tracks that it crosses. It is in the model because, in SAT runs made while the router was written and not kept, the best placement of ku_spare_mux2 on geometry was unroutable without it at 10, 11 and 12 sites, and so was the same placement with one more empty slot after its first finger at 11 sites. It is charged as all Metal2 is.
 

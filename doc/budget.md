@@ -25,25 +25,49 @@ The steps of ku_spare_mux2 were also measured one by one on the same kind of mac
 | build, characterisation of ku_spare_mux2 | one ngspice process for each corner on the extracted netlist, `/usr/bin/time` on `python -m kuplace.characterise` | 42 s at typ_1p20V_25C, 45 s at slow_1p08V_125C (wall) | 8 min with the other cells |
 | fault replays | `signoff run signoff/kuplace.toml --only faults` with all four entries; drop_m1_spacing's routing with the patched router took a SAT check of 205,877 conflicts in 218 s and CP-SAT 97 s, as its build log printed, and its drc found 208 M1.b errors | 383 s | 5 min |
 
-## ku_spare_mux2
+## Router model
 
-`make search` runs the placer's whole search with the router's checks and writes placements/ku_spare_mux2.json, which records the answer of every width and check. CI does not run it. The figures are those of that file, written on the commit that added the cell.
+The router's model of one cell and width is built once and asked under the literals of each placement. The compact model contracts shapes that exclude one another into one flow node, asks one clause for each net on each link between nodes, and encodes each at-most-one group in the encoding that has the fewest clauses and variables together for its size. The compact model's figures below come from `CellModel.summary()` on the code of this file's commit, as the search reports in placements/ record them, and the first router's from placements/ku_spare_mux2.json at commit 83eccfb. A shape is counted in the nodes' parentheses once, and the shapes of the nodes include the fixed gate and rail shapes that carry a net.
 
-| width | nodes | searches | partial checks (refused) | complete checks (unroutable, undecided) | answer |
+| cell and width | first router, variables and clauses | compact model, variables and clauses | flow variables | nodes (shapes) | node links (shape links) |
 |---|---|---|---|---|---|
-| 8 sites | 43 | 1 | 0 | 0 | no placement keeps the rule for columns of two gate nets |
-| 9 sites | 3,711 | 1 | 0 | 0 | the same |
-| 10 sites | 148,827 | 18 | 14 (5) | 13 (9, 4) | undecided: 4 complete checks ran out of 100,000 conflicts |
-| 11 sites | 132,172 | 16 | 13 (0) | 16 (14, 1) | placed, the best of the decided placements |
+| ku_tiehilo_1, 4 sites | not recorded | 53,916 and 187,548 | 24,404 | 173 (251) | 1,205 (1,760) |
+| ku_spare_a, 8 sites | not recorded | 330,677 and 1,128,503 | 148,126 | 491 (671) | 4,025 (6,506) |
+| ku_spare_mux2, 10 sites | 861,396 and 3,553,011 | 495,516 and 1,731,396 | 229,380 | 689 (899) | 5,467 (9,106) |
+| ku_spare_mux2, 11 sites | 986,995 and 4,068,335 | 568,906 and 1,994,402 | 264,372 | 778 (1,006) | 6,291 (10,377) |
+| ku_inv_ro_8, 10 sites | not recorded | 728,202 and 2,445,395 | 336,904 | 538 (881) | 4,587 (7,276) |
+| ku_nand2_ro_4, 10 sites | not recorded | 716,287 and 2,417,213 | 331,050 | not recorded | not recorded |
 
-Each search is the geometric branch and bound run again with the placements already asked left out, so a width's nodes are those of all its searches. The whole search took 941 s of CPU and its final CP-SAT routing 105 s.
+The specification asks at most 500,000 variables and 2,000,000 clauses for ku_spare_mux2 at 11 sites. The clauses meet it and the variables do not, which stands in signoff/pending. Four forms of the flow were measured on that model in this session's development runs, and on the SAT check of ku_tiehilo_1's placement with a fresh solver:
 
-The model of one width has about 0.86 million variables and 3.6 million clauses at 10 sites and 0.99 million and 4.1 million at 11, most of them the flow of 30 commodities, and takes about 8 s to build and 7 s to load into Cadical195.
+| flow at each node of each commodity | variables | clauses | ku_tiehilo_1 check |
+|---|---|---|---|
+| entered at most once, and a node left needs one in (no conservation) | 406,394 | 1,391,016 | 21,710 conflicts |
+| as above, and a node entered needs one out | 406,394 | 1,654,440 | 5,269 conflicts |
+| entered and left at most once each, every in needs an out and every out an in | 530,086 | 2,390,494 | 487 conflicts |
+| one literal of its own that holds exactly when one flow enters and one leaves (kept) | 568,591 | 1,991,643 | 1,608 conflicts, 4,062 without the routing's phases |
 
-Each complete check asks the solver of its width under the placement's literals. On the routable placement at 11 sites the shared solver needed 40,251 conflicts (42 s), after the checks before it. A fresh solver under the same literals needed 187,205 conflicts, and a fresh solver given the placement as unit clauses 227,755 (170 s), both on the same model. These come from the search that wrote the placement, from `python -m kuplace.layout --placement` on that placement, and from a script that loaded the model with the unit clauses, all on the model as it stood before the rule for pin access was added. The learned clauses are what make the search's checks affordable.
+All four are exact for connectivity. The forms without conservation were the smallest but left the solver far slower to find a routing, and on ku_spare_mux2's routable placement at 11 sites no form found one within 300,000 conflicts from a fresh solver. With the phases of a known routing of that placement the kept form found one within 1,608 conflicts. This is why every complete check starts from a greedy routing (see the README's Routing section) and why the build routes ku_spare_mux2 from the routing kept in placements/.
 
+The at-most-one encodings cost the following clauses and variables for a group of n literals, as kuplace/router/encode.py measures them. The least sum of the two is taken for each size: pairwise up to 7 literals, the sequential counter for 8 to 11, and the two-product encoding above.
 
-Of the logic cells only ku_spare_mux2 is characterised in the build. On the schematic netlists, one corner of ku_spare_a takes about 35 s of CPU, ku_nand2_ro_4's 8 s and ku_inv_ro_8's 2 s, as measured while the role was written.
+| n | pairwise | sequential counter | two-product | bitwise |
+|---|---|---|---|---|
+| 6 | 15 and 0 | 13 and 4 | 16 and 5 | 18 and 3 |
+| 8 | 28 and 0 | 19 and 6 | 22 and 6 | 24 and 3 |
+| 12 | 66 and 0 | 31 and 10 | 33 and 7 | 48 and 4 |
+| 20 | 190 and 0 | 55 and 18 | 56 and 9 | 100 and 5 |
+| 50 | 1,225 and 0 | 145 and 48 | 140 and 21 | 300 and 6 |
+
+## Search and routing of the logic cells
+
+SEARCHTABLE
+
+## CP-SAT settings
+
+`python -m kuplace.router.settings --cell NAME --placement FILE --work 60` routes one placement and runs CP-SAT under each setting from the same hint and the same Metal2 bound, with one worker, seed 1, 200,000 conflicts and 60 units of deterministic time.
+
+CPSATTABLE
 
 ## Placement
 
