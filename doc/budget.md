@@ -61,7 +61,17 @@ The at-most-one encodings cost the following clauses and variables for a group o
 
 ## Search and routing of the logic cells
 
-SEARCHTABLE
+The build searches ku_tiehilo_1, ku_spare_a and ku_inv_ro_8 from their CDLs with the router's checks, and routes ku_tiehilo_1 and ku_spare_mux2. The figures come from the search reports in placements/ and from build/route/, written by `make -j8 build` on commit 110b50d on an 8-core machine running other work. The CPU times are the reports' own.
+
+| cell | width (lower bound) | checks: width, partial, complete | CPU of the search | routing |
+|---|---|---|---|---|
+| ku_tiehilo_1 | 4 sites (4) | routable in 1,129 conflicts, routable in 0, routable in 686 | 4.4 s | no Metal2, proved least; CP-SAT OPTIMAL at 4,710 in 9.2 units (13.7 s) |
+| ku_spare_a | 8 sites (7, refused by the placement rule) | undecided at 2,000, undecided at 2,000, routable in 13,746 | 116.6 s | not routed yet |
+| ku_inv_ro_8 | 10 sites (10) | undecided at 2,000, undecided at 2,000, routable in 11,328 | 256.8 s | not routed yet |
+| ku_spare_mux2 | 11 sites, kept placement (8) | not searched in the build | | SAT check from the kept routing in 1,605 conflicts (11.1 s); 59 Metal2 and Via1 shapes, the bound of at most 29 undecided within 20,000 conflicts; CP-SAT FEASIBLE at 131,979 against a bound of 1,400 in 60 units (200.7 s) |
+| ku_nand2_ro_4 | 10 sites in one development run (10) | not searched in the build | 447 s in that run | not routed yet |
+
+ku_spare_mux2 and ku_nand2_ro_4 are searched only by `make search`. On the compact model the first undecided complete check of ku_spare_mux2 at 10 sites took about 8 minutes of CPU for its 100,000 conflicts, so its search takes far longer than the 5 CPU-minutes of the plan, as the first router's 941 s did. ku_nand2_ro_4's first complete check was routable within 36,365 conflicts in one development run and undecided at 100,000 in a later one on slightly different code, so its time is not steady enough for every build. Both stand in signoff/pending.
 
 ## CP-SAT settings
 
