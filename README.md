@@ -48,14 +48,14 @@ signoff runs no antenna rules, so `make antenna` runs the kit's antenna deck (ru
 
 ## Logic cells
 
-The logic cells are static CMOS netlists in cells/, drawn from the FET counts of the first release. Each FET gate sits on a signal, never on VDD or VSS. ku_tiehilo_1 and ku_spare_mux2 are placed, routed and drawn at the widths below. The other three are placed by the search with the router's checks in every build (see Placement and Routing), and each width below holds a placement that the SAT check found routable, but they are not routed and drawn yet, so their area goals stay open. The widths are those of placements/, which the build must reproduce.
+The logic cells are static CMOS netlists in cells/, drawn from the FET counts of the first release. Each FET gate sits on a signal, never on VDD or VSS. ku_tiehilo_1 and ku_spare_mux2 are placed, routed and drawn at the widths below. ku_spare_a and ku_inv_ro_8 are placed by the search with the router's checks in every build (see Placement and Routing), and ku_nand2_ro_4 by `make search` alone, because its search took 1,650 s of CPU. Each width below holds a placement that the SAT check found routable, but these three cells are not routed and drawn yet, so their area goals stay open. The widths are those of placements/, which the build must reproduce.
 
 | cell | function | FETs | fingers, PMOS + NMOS | placed width | nearest kit cells |
 |---|---|---|---|---|---|
 | ku_tiehilo_1 | HI = 1, LO = 0 | 4 | 2 + 2 | 4 sites (1.92 um), routed | sg13g2_tiehi with sg13g2_tielo (8 sites) |
 | ku_spare_mux2 | X = S ? A1 : A0 | 12 | 6 + 6 | 11 sites (5.28 um), routed; 10 on geometry, diffusion bound 8 | sg13g2_mux2_1 (10 sites) |
 | ku_spare_a | Y1 = !(A1 & B1), Y2 = !(A2 \| B2), Y3 = !A3 | 10 | 5 + 5 | 8 sites, searched; 7 refused by the placement rule | sg13g2_nand2_1, sg13g2_nor2_1 and sg13g2_inv_1 (11 sites) |
-| ku_nand2_ro_4 | Y = !(A & B) at drive 4 | 4 | 8 + 8 | 10 sites, searched, equal to its gap bound | sg13g2_nand2_2 (6 sites) |
+| ku_nand2_ro_4 | Y = !(A & B) at drive 4 | 4 | 8 + 8 | 10 sites, equal to its gap bound, searched by `make search`; two better placements undecided | sg13g2_nand2_2 (6 sites) |
 | ku_inv_ro_8 | Y = !A at drive 8 | 2 | 8 + 8 | 10 sites, searched, equal to its gap bound | sg13g2_inv_8 (10 sites) |
 
 ku_spare_mux2 is routed at 11 sites, one more than sg13g2_mux2_1, so its area goal stays open in signoff/pending. Its placement is the one that the first router's search found (commit 83eccfb): at 8 and 9 sites no placement keeps the rule for columns of two gate nets, at 10 sites four complete checks ran out of their budget of 100,000 conflicts, so 10 sites is undecided, not refused, and at 11 sites one better placement was undecided and the next was routable. That search took 941 s of CPU. The search on the compact model was tried in this session's development runs and spent about 8 minutes of CPU on the first undecided check at 10 sites alone, so it is still too long for every build: `make` routes the placement kept in placements/ku_spare_mux2.json, `make search` runs the whole search outside CI, and both points stand in signoff/pending. The kept file also holds the shapes of the routing made from it, from which the next SAT check of the same placement starts (see Routing). The first kept routing started from a routing of the first router's model on the same placement. The Metal2 count of the routing and whether it is proved least are given in build/route/ku_spare_mux2.json and doc/budget.md, and the kit's cell uses no Metal2.

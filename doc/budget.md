@@ -69,15 +69,24 @@ The build searches ku_tiehilo_1, ku_spare_a and ku_inv_ro_8 from their CDLs with
 | ku_spare_a | 8 sites (7, refused by the placement rule) | undecided at 2,000, undecided at 2,000, routable in 13,746 | 116.6 s | not routed yet |
 | ku_inv_ro_8 | 10 sites (10) | undecided at 2,000, undecided at 2,000, routable in 11,328 | 256.8 s | not routed yet |
 | ku_spare_mux2 | 11 sites, kept placement (8) | not searched in the build | | SAT check from the kept routing in 1,605 conflicts (11.1 s); 59 Metal2 and Via1 shapes, the bound of at most 29 undecided within 20,000 conflicts; CP-SAT FEASIBLE at 131,979 against a bound of 1,400 in 60 units (200.7 s) |
-| ku_nand2_ro_4 | 10 sites in one development run (10) | not searched in the build | 447 s in that run | not routed yet |
+| ku_nand2_ro_4 | 10 sites (10), the best of the decided placements | by `make search`: undecided at 2,000, then two placements undecided at 100,000 conflicts each, and the third routable in 42,564 | 1,650 s | not routed yet |
 
-ku_spare_mux2 and ku_nand2_ro_4 are searched only by `make search`. On the compact model the first undecided complete check of ku_spare_mux2 at 10 sites took about 8 minutes of CPU for its 100,000 conflicts, so its search takes far longer than the 5 CPU-minutes of the plan, as the first router's 941 s did. ku_nand2_ro_4's first complete check was routable within 36,365 conflicts in one development run and undecided at 100,000 in a later one on slightly different code, so its time is not steady enough for every build. Both stand in signoff/pending.
+ku_spare_mux2 and ku_nand2_ro_4 are searched only by `make search`. On the compact model the first undecided complete check of ku_spare_mux2 at 10 sites took about 8 minutes of CPU for its 100,000 conflicts, so its search takes far longer than the 5 CPU-minutes of the plan, as the first router's 941 s did. ku_nand2_ro_4's search, run on the router of commit 110b50d with `python -m kuplace.search` as `make search` runs it, took 1,650 s of CPU, most of it in its two undecided checks, which is too long for every build. Both stand in signoff/pending.
 
 ## CP-SAT settings
 
 `python -m kuplace.router.settings --cell NAME --placement FILE --work 60` routes one placement and runs CP-SAT under each setting from the same hint and the same Metal2 bound, with one worker, seed 1, 200,000 conflicts and 60 units of deterministic time.
 
-CPSATTABLE
+On ku_tiehilo_1's placement of the build (MP1@0 MP2~@1 over MN2@0 MN1~@1, 4 sites, no Metal2), run on commit 110b50d:
+
+| setting | status | wire cost | bound | gap | deterministic time | CPU |
+|---|---|---|---|---|---|---|
+| default | OPTIMAL | 4,710 | 4,710 | 0 | 9.6 units | 12.6 s |
+| interleave_search | FEASIBLE | 4,710 | 4,510 | 0.043 | 60 units | 318 s |
+| optimize_with_core | OPTIMAL | 4,710 | 4,710 | 0 | 8.5 units | 12.2 s |
+| interleave_search with use_lns_only | FEASIBLE | 4,710 | 1,020 | 0.78 | 60 units | 612 s |
+
+The default search is kept: it and the core-based search reach the optimum in about the same work, and the interleaved searches spend the whole limit without proving it. The interleaved settings also ignore the conflict limit, so only the work limit bounds them. The same comparison on ku_spare_mux2's kept placement had not finished when this file was written, and stands in signoff/pending. At the review, on the first router's model, the interleaved search reached 116,777 against 73,444 for the default in 60 units.
 
 ## Placement
 
