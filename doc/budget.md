@@ -2,28 +2,19 @@
 
 CI must end within 60 minutes on a machine of two cores. .ci/run prints the time of every step as `ci: STEP took N s`, and `make check` prints the times of the tests and of the sign-off run and the 20 slowest tests, so each CI log holds its own figures.
 
-The times below come from one run of .ci/run on a clean clone of commit 2a304ad, made on 2026-12-20 on an 8-core machine of the kind that runs CI, with the run pinned to two cores by `taskset -c 0,1`, HOME set to an empty folder and the shared lock beside the clone. Other work ran on the machine's other cores at the same time. The run built five physical cells (ku_fill_16, ku_fill_3, ku_decap_16, ku_decap_32, ku_antdiode_2), placed, routed and built ku_tiehilo_1, routed and built ku_spare_mux2 on its committed placement, placed the other three logic cells, built the routed block and ended SIGNOFF OPEN.
+The times below come from one run of .ci/run on a clean clone of commit f524168, made on 2026-12-20 on an 8-core machine of the kind that runs CI, with the run pinned to two cores by `taskset -c 0,1`, HOME set to an empty folder and the shared lock beside the clone. Other work ran on the machine's other cores at the same time. The run built five physical cells, searched, routed and built ku_tiehilo_1, routed and built ku_spare_mux2 on its kept placement, searched ku_spare_a and ku_inv_ro_8, built the routed block and ended SIGNOFF OPEN.
 
 | step | what it runs | measured | planned |
 |---|---|---|---|
-| apt | apt-get update, then make, python3.11 and python3.11-venv | 3 s | 3 min for all installs |
-| venv | the virtual environment with klayout, OR-Tools, PySAT, pytest and NumPy | 17 s | (in the installs) |
-| build | layout scripts, GDS, LEF, extraction, DC and timing runs at two corners, Liberty and Verilog of seven cells, the certificate of ku_antdiode_2, placement and routing of ku_tiehilo_1, routing of ku_spare_mux2, placement of three (`make -j2 build`) | 443 s | 3 min placement, 10 min routing, 8 min characterisation |
-| routed block | `make block`: OpenROAD-flow-scripts on the block (46 s, as the target printed) and the kit's antenna deck on its GDS, then `make antenna` on ku_antdiode_2 | 53 s, the check step less the tests and the sign-off run | 4 min |
-| tests | pytest, 744 tests; the slowest are the second build in a copy of the tracked files (62 s, with the routed layout scripts taken from the main build), the timing characterisation of ku_spare_mux2's schematic at typical (35 s) and the second simulation of internal energy on both netlists (30 s) | 283 s | 6 min |
-| signoff run | `signoff run signoff/kuplace.toml` with its four fault replays | 346 s | 12 min |
-| fault replays | bound_plus_one, drop_m1_spacing, swap_mux_s_a0 and swap_mux_s_a0_logic, within the signoff run above | 308 s | 5 min |
-| total | | 1145 s | 60 min |
+| apt | apt-get update, then make, python3.11 and python3.11-venv | 10 s | 3 min for all installs |
+| venv | the virtual environment with klayout, OR-Tools, PySAT, pytest and NumPy | 82 s | (in the installs) |
+| build | layout scripts, GDS, LEF, extraction, DC and timing runs at two corners, Liberty and Verilog of seven cells, the certificate of ku_antdiode_2, the searches of ku_tiehilo_1, ku_spare_a and ku_inv_ro_8, and the routing of ku_tiehilo_1 and of ku_spare_mux2 on its kept placement (`make -j2 build`) | 625 s | 8 min search and routing, 6 min characterisation |
+| routed block | `make block`: OpenROAD-flow-scripts on the block (91 s, as the target printed) and the kit's antenna deck on its GDS, then `make antenna` on ku_antdiode_2 | 104 s, the check step less the tests and the sign-off run | 3 min |
+| tests | pytest, 887 tests; the slowest are the second build in a copy of the tracked files (88 s, with the searches and routed layout scripts taken from the main build), the timing characterisation of ku_spare_mux2's schematic (66 s), the layout command under a solver whose budget always runs out (40 s) and the compact model's answers to the first router's at 11 sites (24 s) | 627 s | 6 min |
+| signoff run | `signoff run signoff/kuplace.toml` with its six fault replays | 380 s, of which the fault replays took 301 s | 4 min and 5 min of fault replays |
+| total | | 1828 s | 60 min |
 
-The test die (10 min) is not built yet and took no time in this run. Its rows in signoff/pending stay open until it is, and this table gains a row as each step lands.
-
-The steps of ku_spare_mux2 were also measured one by one on the same kind of machine, with other work on the other cores.
-
-| step | what it runs | measured | planned |
-|---|---|---|---|
-| build, ku_spare_mux2 | `python -m kuplace.layout --placement placements/ku_spare_mux2.json`: the model at 11 sites, one SAT check of 187,205 conflicts (285 s) and CP-SAT to its limit of 60 units (126 s), printed by the command | 7 min | 10 min |
-| build, characterisation of ku_spare_mux2 | one ngspice process for each corner on the extracted netlist, `/usr/bin/time` on `python -m kuplace.characterise` | 42 s at typ_1p20V_25C, 45 s at slow_1p08V_125C (wall) | 8 min with the other cells |
-| fault replays | `signoff run signoff/kuplace.toml --only faults` with all four entries; drop_m1_spacing's routing with the patched router took a SAT check of 205,877 conflicts in 218 s and CP-SAT 97 s, as its build log printed, and its drc found 208 M1.b errors | 383 s | 5 min |
+The test die (12 min) is not built yet and took no time in this run. Its rows in signoff/pending stay open until it is, and this table gains a row as each step lands. Neither do the searches of ku_spare_mux2 and ku_nand2_ro_4, which run by `make search` only (see below).
 
 ## Router model
 
