@@ -18,7 +18,7 @@ The test die (12 min) is not built yet and took no time in this run. Its rows in
 
 ## Router model
 
-The router's model of one cell and width is built once and asked under the literals of each placement. The compact model contracts shapes that exclude one another into one flow node, asks one clause for each net on each link between nodes, and encodes each at-most-one group in the encoding that has the fewest clauses and variables together for its size. The compact model's figures below come from `CellModel.summary()` on the code of this file's commit, as the search reports in placements/ record them, and the first router's from placements/ku_spare_mux2.json at commit 83eccfb. A shape is counted in the nodes' parentheses once, and the shapes of the nodes include the fixed gate and rail shapes that carry a net.
+The router's model of one cell and width is built once and asked under the literals of each placement. The compact model contracts shapes that exclude one another into one flow node, asks one clause for each net on each link between nodes, and encodes each at-most-one group in the encoding that has the fewest clauses and variables together for its size. The compact model's figures below were printed by `CellModel.summary()` on the router of commit 110b50d, the router of this file's commit, and the search reports in placements/ record the same, and the first router's from placements/ku_spare_mux2.json at commit 83eccfb. A shape is counted in the nodes' parentheses once, and the shapes of the nodes include the fixed gate and rail shapes that carry a net.
 
 | cell and width | first router, variables and clauses | compact model, variables and clauses | flow variables | nodes (shapes) | node links (shape links) |
 |---|---|---|---|---|---|
