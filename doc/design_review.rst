@@ -11,7 +11,9 @@ simulation and S3 with the benches' tests. S1 concerns which structures the die
 holds, so no simulation bears on it. A review of the router and the width
 certificate, made before the router was built, raised F1 to F5. A review of
 the router at scale and of Metal1 first, made after the first router was
-measured, raised G1 to G5.
+measured, raised G1 to G5. At a later review, 40 static CMOS cells drawn at
+random were run through the placer, the enumeration test and, for eight of
+them, the router, which raised D1 to D3.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +114,7 @@ measured, raised G1 to G5.
        asserted against the lower bound, and the enumeration test checks the
        bound.
      - tests/test_enumeration.py, which agrees with the placer on the whole
-       objective for ku_tiehilo_1, ku_nand2_ro_4, ku_inv_ro_8 and eight small
+       objective for ku_tiehilo_1, ku_nand2_ro_4, ku_inv_ro_8 and nine small
        cases and checks the lower bound against the enumerated least width.
        signoff's faults check, in which bound_plus_one makes that test fail
        on ku_inv_ro_8 and ku_nand2_ro_4. tests/test_placer.py gives the
@@ -316,3 +318,18 @@ measured, raised G1 to G5.
        miss the grid is also run without the landing rule, and each miss
        names its cause.
      - Not built yet: ``plan:flow:kit_suite``.
+   * - D1
+     - The enumeration test took the best placement of all pairs, whether it
+       kept the rule for columns of two gate nets or not, and only reported
+       one that broke it. On ku_case_aoi_split the enumeration gave 7 sites
+       and the placer, which keeps the rule, 8, so the test could not judge
+       the placer there.
+     - medium
+     - The enumeration applies the rule itself, with code of its own, and
+       takes the best placement that keeps it.
+     - ``tests/test_enumeration.py`` agrees with the placer on
+       ku_case_aoi_split at 8 sites, cost 24 and cut 3. The rule's bit masks
+       are checked against a plain Python form by hand (a first and a last
+       column, an empty slot in one row or in both, and one two columns
+       away), on every pair of three small cells and on 20,000 pairs of
+       ku_case_aoi_split drawn with a fixed seed.

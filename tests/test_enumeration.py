@@ -18,7 +18,7 @@ from misses import read_pending
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("ku_tiehilo_1", "ku_nand2_ro_4", "ku_inv_ro_8")
 CASES = ("ku_case_inv_1", "ku_case_inv_2", "ku_case_nand2_1", "ku_case_nand2_2",
-         "ku_case_nor2_1", "ku_case_nor2_2", "ku_case_aoi21_1", "ku_case_aoi21_2")
+         "ku_case_nor2_1", "ku_case_nor2_2", "ku_case_aoi21_1", "ku_case_aoi21_2", "ku_case_aoi_split")
 PATHS = {name: ROOT / "cells" / f"{name}.cdl" for name in CELLS}
 PATHS.update({name: ROOT / "tests" / "cases" / f"{name}.cdl" for name in CASES})
 SUPPLIES = ("VDD", "VSS")
@@ -133,6 +133,13 @@ class Rows:
         self.agree = np.concatenate([filled, gates], axis=1)
         self.differ = np.concatenate([filled, -gates], axis=1)
 
+        # the same columns as bits, for the placement rule
+        bit = np.left_shift(np.int64(1), slot.astype(np.int64))
+        self.filled = np.bitwise_or.reduce(bit, axis=1)
+        self.gate_bits = np.zeros((len(index), count), np.int64)
+        for net in np.unique(gate):
+            self.gate_bits[net] = np.bitwise_or.reduce(np.where(gate == net, bit, 0), axis=1)
+
 
 def rows_for(fingers, pmos_keys, nmos_keys):
     index, counted = net_index(fingers)
@@ -157,6 +164,24 @@ def score(pmos, nmos, chosen, site_table):
     return sites, length + 2 * misaligned
 
 
+def within_rule(pmos, nmos, top, bottom):
+    """Which of the pairs of PMOS rows top and NMOS rows bottom keep the rule for columns of two gate nets.
+
+    Such a column must lie beside an empty slot, one that holds no finger in
+    either row, and on geometry alone the placer offers no slot past the last
+    finger of the pair.
+    """
+    filled = pmos.filled[top] | nmos.filled[bottom]
+    same = np.zeros(filled.shape, np.int64)
+    for net in range(len(pmos.gate_bits)):
+        same |= pmos.gate_bits[net, top] & nmos.gate_bits[net, bottom]
+    two = pmos.filled[top] & nmos.filled[bottom] & ~same
+
+    inside = (np.int64(1) << np.maximum(pmos.slots[top], nmos.slots[bottom]).astype(np.int64)) - 1
+    empty = inside & ~filled
+    return (two & ~(empty << 1) & ~(empty >> 1)) == 0
+
+
 def cut_of(low, high):
     """Most nets crossing one boundary between half-pitch positions, for every pair (nets by pairs)."""
     cut = np.zeros(low.shape[1], np.int64)
@@ -174,18 +199,27 @@ class Least:
         self.pmos = []
         self.nmos = []
 
-    def offer(self, sites, cost, first=0):
-        fewest = sites.min()
-        narrowest = sites == fewest
-        cheapest = cost[narrowest].min()
-        value = (int(fewest), int(cheapest))
-        if self.value is not None and value > self.value:
+    def offer(self, sites, cost, first=0, rule=None):
+        # the rule is asked only of pairs no worse than the least so far, which keeps it off most pairs
+        if self.value is None:
+            pmos, nmos = np.nonzero(np.ones(sites.shape, bool))
+        else:
+            fewest, cheapest = self.value
+            pmos, nmos = np.nonzero((sites < fewest) | ((sites == fewest) & (cost <= cheapest)))
+        if rule is not None:
+            legal = rule(pmos + first, nmos)
+            pmos, nmos = pmos[legal], nmos[legal]
+        if not len(pmos):
             return
+
+        sites, cost = sites[pmos, nmos], cost[pmos, nmos]
+        narrowest = sites == sites.min()
+        cheapest = narrowest & (cost == cost[narrowest].min())
+        value = (int(sites[cheapest][0]), int(cost[cheapest][0]))
         if value != self.value:
             self.value, self.pmos, self.nmos = value, [], []
-        pmos, nmos = np.nonzero(narrowest & (cost == cheapest))
-        self.pmos.append(pmos + first)
-        self.nmos.append(nmos)
+        self.pmos.append(pmos[cheapest] + first)
+        self.nmos.append(nmos[cheapest])
 
     def pairs(self):
         if self.value is None:
@@ -201,7 +235,8 @@ def least(candidates):
 
 
 def enumerate_optimum(fingers):
-    """The least (sites, cost, cut, key) over every pair of rows, and the number of pairs."""
+    """The least (sites, cost, cut, key) over every pair of rows that keeps the placement rule,
+    and the number of pairs."""
     check_fingers(fingers)
     pmos_keys, nmos_keys = rows_of(fingers, "p"), rows_of(fingers, "n")
     pmos, nmos, site_table = rows_for(fingers, pmos_keys, nmos_keys)
@@ -211,7 +246,7 @@ def enumerate_optimum(fingers):
     step = max(1, CHUNK // len(nmos_keys))
     for first in range(0, len(pmos_keys), step):
         sites, cost = score(pmos, nmos, slice(first, first + step), site_table)
-        tied.offer(sites, cost, first)
+        tied.offer(sites, cost, first, lambda top, bottom: within_rule(pmos, nmos, top, bottom))
 
     # cut and key are compared only among the pairs tied at the least (sites, cost),
     # which is exact for a lexicographic minimum and bounds nothing
@@ -225,8 +260,7 @@ def enumerate_optimum(fingers):
     return least(candidates), len(pmos_keys) * len(nmos_keys)
 
 
-def evaluate(fingers, rows):
-    """Objective of one given pair of rows, by the same code as the enumeration."""
+def one_pair(fingers, rows):
     pmos_key, nmos_key = (tuple(map(tuple, row)) for row in rows)
     for kind, key in (("p", pmos_key), ("n", nmos_key)):
         expected = Counter(finger.fet for finger in fingers if finger.kind == kind)
@@ -234,11 +268,20 @@ def evaluate(fingers, rows):
             raise ValueError(f"{kind} row {key} does not hold every {kind} finger once")
         if any(flip not in (0, 1) for _, flip in key):
             raise ValueError(f"{kind} row {key} has a flip other than 0 or 1")
+    return (pmos_key, nmos_key), *rows_for(fingers, [pmos_key], [nmos_key])
 
-    pmos, nmos, site_table = rows_for(fingers, [pmos_key], [nmos_key])
+
+def evaluate(fingers, rows):
+    """Objective of one given pair of rows, by the same code as the enumeration."""
+    key, pmos, nmos, site_table = one_pair(fingers, rows)
     sites, cost = score(pmos, nmos, slice(0, 1), site_table)
     cut = cut_of(np.minimum(pmos.low, nmos.low), np.maximum(pmos.high, nmos.high))
-    return int(sites[0, 0]), int(cost[0, 0]), int(cut[0]), (pmos_key, nmos_key)
+    return int(sites[0, 0]), int(cost[0, 0]), int(cut[0]), key
+
+
+def keeps_rule(fingers, rows):
+    _, pmos, nmos, _ = one_pair(fingers, rows)
+    return bool(within_rule(pmos, nmos, np.zeros(1, int), np.zeros(1, int))[0])
 
 
 # open items
@@ -255,15 +298,13 @@ def disagreement(fingers, enumerated, result):
     else:
         if own != result.objective:
             findings.append(f"its rows evaluate to {own}")
+        split = split_columns(fingers, result.rows)
+        if split:
+            findings.append(f"its rows split columns {split}")
     if (result.sites, result.cost, result.cut, result.rows) != result.objective:
         findings.append(f"its fields give {(result.sites, result.cost, result.cut, result.rows)}")
     if result.lower_bound > enumerated[0]:
         findings.append(f"its lower bound of {result.lower_bound} sites exceeds the least width")
-    # the placer keeps to the rule for columns of two gate nets, so the enumerated optimum is
-    # its answer only while that optimum keeps to the rule too
-    split = split_columns(fingers, enumerated[3])
-    if split:
-        findings.append(f"the enumerated optimum splits columns {split}, so the enumeration must search further")
     return f"{both}; {'; '.join(findings)}" if findings else None
 
 
@@ -303,6 +344,7 @@ def test_placer_finds_the_enumerated_optimum(case):
     begin = time.perf_counter()
     enumerated, pairs = enumerate_optimum(fingers)
     print(f"{case}: {pairs} pairs enumerated in {time.perf_counter() - begin:.2f} s, optimum {enumerated}")
+    assert split_columns(fingers, enumerated[3]) == [], "the rule in bits and the rule in plain Python differ"
 
     begin = time.perf_counter()
     try:
@@ -322,12 +364,57 @@ def test_placer_finds_the_enumerated_optimum(case):
 
 # width
 
-def test_split_columns_of_three_placements():
-    fingers = [Finger("MP0", "p", "A", "VDD", "Y"), Finger("MN0", "n", "B", "VSS", "Y"),
-               Finger("MP1", "p", "A", "Y", "x"), Finger("MN1", "n", "A", "Y", "z")]
-    assert split_columns(fingers, ([("MP0", 0), ("MP1", 0)], [("MN0", 0), ("MN1", 0)])) == [0]
-    assert split_columns(fingers, ([("MP1", 1), ("MP0", 1)], [("MN1", 1), ("MN0", 1)])) == [1]
-    assert split_columns(fingers, ([("MP1", 0), ("MP0", 0)], [("MN1", 0), ("MN0", 0)])) == []
+TWO = [Finger("MP0", "p", "A", "VDD", "Y"), Finger("MN0", "n", "B", "VSS", "Y"),
+       Finger("MP1", "p", "A", "Y", "x"), Finger("MN1", "n", "A", "Y", "z")]
+THREE = [Finger("MP0", "p", "A", "VDD", "Y"), Finger("MP1", "p", "A", "Y", "x"), Finger("MP2", "p", "C", "x", "VDD"),
+         Finger("MN0", "n", "B", "VSS", "Y"), Finger("MN1", "n", "A", "Y", "z"), Finger("MN2", "n", "C", "z", "VSS")]
+
+
+@pytest.mark.parametrize("fingers, rows, split", [
+    (TWO, ([("MP0", 0), ("MP1", 0)], [("MN0", 0), ("MN1", 0)]), [0]),
+    (TWO, ([("MP1", 1), ("MP0", 1)], [("MN1", 1), ("MN0", 1)]), [1]),
+    (TWO, ([("MP1", 0), ("MP0", 0)], [("MN1", 0), ("MN0", 0)]), []),
+    # first column, with no slot to its left
+    (THREE, ([("MP0", 0), ("MP1", 0), ("MP2", 0)], [("MN0", 0), ("MN1", 0), ("MN2", 0)]), [0]),
+    # last column: the slot past it is not offered on geometry
+    (THREE, ([("MP2", 1), ("MP1", 1), ("MP0", 1)], [("MN2", 1), ("MN1", 1), ("MN0", 1)]), [2]),
+    # the slot beside column 1 is empty in the PMOS row only
+    (THREE, ([("MP0", 0), ("MP1", 0), ("MP2", 1)], [("MN1", 0), ("MN2", 0), ("MN0", 0)]), [1]),
+    # the same slot empty in both rows serves columns 1 and 3
+    (THREE, ([("MP0", 0), ("MP1", 0), ("MP2", 1)], [("MN1", 0), ("MN2", 0), ("MN0", 1)]), []),
+    # an empty slot two columns away serves only the nearer column
+    (THREE, ([("MP1", 0), ("MP0", 1), ("MP2", 1)], [("MN1", 1), ("MN2", 0), ("MN0", 0)]), [3]),
+])
+def test_rule_for_columns_of_two_gate_nets_by_hand(fingers, rows, split):
+    assert split_columns(fingers, rows) == split
+    assert keeps_rule(fingers, rows) is (not split)
+
+
+@pytest.mark.parametrize("case", ["ku_tiehilo_1", "ku_case_nand2_2", "ku_case_aoi21_1", "ku_case_aoi_split"])
+def test_rule_in_bits_matches_plain_python(case):
+    fingers = fingers_of(read(PATHS[case]))
+    pmos_keys, nmos_keys = rows_of(fingers, "p"), rows_of(fingers, "n")
+    pmos, nmos, _ = rows_for(fingers, pmos_keys, nmos_keys)
+
+    # every pair of the small cases, a fixed sample of the others
+    count = len(pmos_keys) * len(nmos_keys)
+    pairs = np.arange(count) if count <= 20_000 else np.random.default_rng(20).choice(count, 20_000, replace=False)
+    top, bottom = np.divmod(pairs, len(nmos_keys))
+    found = within_rule(pmos, nmos, top, bottom)
+    broken = 0
+    for upper, lower, legal in zip(top, bottom, found):
+        split = split_columns(fingers, (pmos_keys[upper], nmos_keys[lower]))
+        assert bool(legal) is (not split), (pmos_keys[upper], nmos_keys[lower])
+        broken += bool(split)
+    assert 0 < broken < len(pairs)
+
+
+def test_rule_moves_the_optimum_by_hand():
+    pairs = list(itertools.product(rows_of(THREE, "p"), rows_of(THREE, "n")))
+    unruled = min(plain_objective(THREE, pmos, nmos) for pmos, nmos in pairs)
+    ruled = min(plain_objective(THREE, pmos, nmos) for pmos, nmos in pairs if not split_columns(THREE, (pmos, nmos)))
+    assert split_columns(THREE, unruled[3])
+    assert enumerate_optimum(THREE) == (ruled, len(pairs))
 
 
 def test_width_by_hand():
@@ -404,7 +491,7 @@ def plain_objective(fingers, pmos, nmos):
 def test_enumeration_matches_plain_python(case):
     fingers = fingers_of(read(PATHS[case]))
     pairs = itertools.product(rows_of(fingers, "p"), rows_of(fingers, "n"))
-    plain = min(plain_objective(fingers, pmos, nmos) for pmos, nmos in pairs)
+    plain = min(plain_objective(fingers, pmos, nmos) for pmos, nmos in pairs if not split_columns(fingers, (pmos, nmos)))
     assert enumerate_optimum(fingers)[0] == plain
 
 
@@ -418,6 +505,8 @@ def test_placer_rows_missing_a_finger_fail():
     fingers = [Finger("MP0", "p", "A", "VDD", "Y"), Finger("MN0", "n", "A", "VSS", "Y")]
     with pytest.raises(ValueError, match="does not hold every p finger once"):
         evaluate(fingers, ([], [("MN0", 0)]))
+    with pytest.raises(ValueError, match="does not hold every n finger once"):
+        keeps_rule(fingers, ([("MP0", 0)], [("MN9", 0)]))
 
 
 # selection
@@ -440,6 +529,24 @@ def test_least_keeps_ties_across_chunks():
     tied.offer(np.array([[3, 3]]), np.array([[6, 5]]), 1)
     assert tied.value == (3, 5)
     assert [pair.tolist() for pair in tied.pairs()] == [[0, 1], [0, 1]]
+
+
+def test_least_asks_the_rule_only_of_pairs_no_worse():
+    asked = []
+
+    def rule(top, bottom):
+        asked.append(list(zip(top.tolist(), bottom.tolist())))
+        return bottom != 0
+
+    tied = Least()
+    tied.offer(np.array([[3, 4, 4]]), np.array([[0, 9, 10]]), 0, rule)
+    assert tied.value == (4, 9)
+    tied.offer(np.array([[4, 4, 5]]), np.array([[8, 10, 0]]), 1, rule)
+    assert asked == [[(0, 0), (0, 1), (0, 2)], [(1, 0)]]
+    assert tied.value == (4, 9)
+    tied.offer(np.array([[4, 4]]), np.array([[9, 9]]), 2, rule)
+    assert asked[-1] == [(2, 0), (2, 1)]
+    assert [pair.tolist() for pair in tied.pairs()] == [[0, 2], [1, 1]]
 
 
 def test_least_objective_in_either_order():
@@ -492,6 +599,12 @@ def test_disagreement_names_each_finding():
     short = SimpleNamespace(**{**vars(agreeing), "objective": (3, 0, 0, ((), rows[1])), "rows": ((), rows[1])})
     assert "its rows are not a placement: p row () does not hold every p finger once" in \
         disagreement(fingers, optimum, short)
+
+    split = ((("MP0", 0), ("MP1", 0)), (("MN0", 0), ("MN1", 0)))
+    sites, cost, cut, _ = evaluate(TWO, split)
+    breaking = SimpleNamespace(objective=(sites, cost, cut, split), rows=split, sites=sites, cost=cost, cut=cut,
+                               lower_bound=sites)
+    assert "; its rows split columns [0]" in disagreement(TWO, enumerate_optimum(TWO)[0], breaking)
 
 
 def test_judge():

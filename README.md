@@ -79,11 +79,11 @@ The placement minimises, in this order:
 
 The search is a depth-first branch and bound over the PMOS row and then the NMOS row, with the fingers of one FET taken as a multiset. A partial placement is cut only when a lower bound on the whole objective is no better than the best complete placement found. The width bound of a row counts one break fewer than the least number of trails that cover the edges of its diffusion graph, one edge for each finger, which is the gap bound gaps1. The form for n rows, max(0, gaps1 - (n - 1)), is kept for a later double-height option. The netlength, misalignment and cut of the fingers placed so far bound the rest of the objective. The result must be at least as wide as the gap bound, and a search that reaches its node limit (2,000,000 nodes) fails.
 
-A column whose PMOS and NMOS gates are different nets needs two gate contacts, which do not fit between the bands at the contacted gate pitch. Such a column is legal only beside an empty slot, one that holds no finger in either row, into which one contact moves. kuplace/rules/placement.py holds this rule, and the placer refuses a complete placement that breaks it before any routability check, while the router refuses to route one. The rule leaves the objective as it is, so the misalignment cost still counts. It takes ku_spare_mux2 from its diffusion bound of 8 sites to 10, the width of sg13g2_mux2_1, by placement alone, and ku_spare_a from 7 sites to 8. The enumeration test checks that each enumerated optimum keeps to the rule, with code of its own, so that it is also the best placement that keeps to it.
+A column whose PMOS and NMOS gates are different nets needs two gate contacts, which do not fit between the bands at the contacted gate pitch. Such a column is legal only beside an empty slot, one that holds no finger in either row, into which one contact moves. kuplace/rules/placement.py holds this rule, and the placer refuses a complete placement that breaks it before any routability check, while the router refuses to route one. The rule leaves the objective as it is, so the misalignment cost still counts. It takes ku_spare_mux2 from its diffusion bound of 8 sites to 10, the width of sg13g2_mux2_1, by placement alone, and ku_spare_a from 7 sites to 8. The enumeration test applies the rule with code of its own and takes the best placement that keeps to it.
 
 Without a routability check (`python -m kuplace.placer`) the search ends there, and the report says that no check was made. With the router's check (`python -m kuplace.search`) each width is tried in turn from the lower bound up, at most four sites above it. At each width every placement that keeps the placement rule and fits is listed and sorted by the objective. The router's model of that width is asked first whether any placement of the width is routable at all, then each listed placement in turn, its PMOS row first as a partial placement. The first placement that is routable is the best of its width, and the first width that holds one is the cell's. A PMOS row that the partial check refuses takes all its placements with it. A complete check that runs out of its budget is undecided: that placement is neither taken nor counted as unroutable, and the search goes on to the next. A width stops after 400 complete checks or 4 undecided ones, and one that stops so, or that has undecided placements and no routable one, is recorded as undecided before the next width is tried. A routable placement found after undecided ones is recorded as the best of the decided placements. Each report in build/search/ and build/route/ gives the placement, the cell's width (sites times 0.48 um) and, as row_um, the width of the rows' used slots, the objective, the lower bound, the nodes visited, and for each width the placements listed, the checks made and their answers.
 
-tests/test_enumeration.py enumerates every finger order and flip of ku_tiehilo_1, ku_nand2_ro_4, ku_inv_ro_8 and eight small cases (an inverter, NAND2, NOR2 and AOI21 at drive 1 and folded at drive 2) in NumPy, with code of its own for the objective, and compares the optimum with the placer's. For ku_nand2_ro_4 that is 17,920 rows of each type and 3.2e8 pairs. The planted fault tests/faults/bound_plus_one.patch adds one to gaps1, and signoff's faults check requires the enumeration test to fail on it for ku_inv_ro_8 and ku_nand2_ro_4. Two more faults are planted on ku_spare_mux2. tests/faults/drop_m1_spacing.patch takes the checking function of M1.b out of the router, and its build routes the clean build's placement of the cell again (`python -m kuplace.layout --placement build/route/ku_spare_mux2.json`), so that signoff's drc must fail on the cell. That build starts from the clean build's routing, which keeps M1.b, and CP-SAT stops at its work limit next to it, so no spacing error is drawn and the entry stands open in signoff/pending. The entry drop_m1_spacing_tiehilo plants the same patch on ku_tiehilo_1, whose CP-SAT routing reaches a cheaper answer once M1.b is gone (a wire cost of 4,325 against 4,710 in a development run), and signoff's drc must fail on it. tests/faults/swap_mux_s_a0.patch swaps the labels of S and A0 in the cell's layout script, and signoff's lvs and logic must fail on it, in two entries of the same patch.
+tests/test_enumeration.py enumerates every finger order and flip of ku_tiehilo_1, ku_nand2_ro_4, ku_inv_ro_8 and nine small cases (an inverter, NAND2, NOR2 and AOI21 at drive 1 and folded at drive 2, and ku_case_aoi_split) in NumPy, with code of its own for the objective and the placement rule, and compares the best placement that keeps the rule with the placer's. For ku_nand2_ro_4 that is 17,920 rows of each type and 3.2e8 pairs. ku_case_aoi_split, Y = !(C & (D | B) & (B | A)) at drive 1, is a case because its best placement on geometry alone (7 sites) breaks the rule, while the best one that keeps it is the placer's (8 sites, cost 24, cut 3). The enumeration holds each row's columns as bit masks and asks the rule only of pairs no worse than the least found so far. Its tests compare the bit masks with a plain Python form of the rule on every pair of three small cells and on 20,000 pairs of ku_case_aoi_split drawn with a fixed seed. The planted fault tests/faults/bound_plus_one.patch adds one to gaps1, and signoff's faults check requires the enumeration test to fail on it for ku_inv_ro_8 and ku_nand2_ro_4. Two more faults are planted on ku_spare_mux2. tests/faults/drop_m1_spacing.patch takes the checking function of M1.b out of the router, and its build routes the clean build's placement of the cell again (`python -m kuplace.layout --placement build/route/ku_spare_mux2.json`), so that signoff's drc must fail on the cell. That build starts from the clean build's routing, which keeps M1.b, and CP-SAT stops at its work limit next to it, so no spacing error is drawn and the entry stands open in signoff/pending. The entry drop_m1_spacing_tiehilo plants the same patch on ku_tiehilo_1, whose CP-SAT routing reaches a cheaper answer once M1.b is gone (a wire cost of 4,325 against 4,710 in a development run), and signoff's drc must fail on it. tests/faults/swap_mux_s_a0.patch swaps the labels of S and A0 in the cell's layout script, and signoff's lvs and logic must fail on it, in two entries of the same patch.
 
 ## Routing
 
