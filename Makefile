@@ -127,6 +127,11 @@ test: build
 signoff: build
 	signoff run $(CONFIG)
 
+# test cases of several CPU-minutes each, which pytest leaves out unless asked for
+.PHONY: long-tests
+long-tests: | $(VENV)/.done
+	$(PY) -m pytest -q -s -m long
+
 # the kit's antenna deck alone on the antenna diode cell
 .PHONY: antenna
 antenna: build/gds/ku_antdiode_2.gds | $(VENV)/.done

@@ -333,3 +333,18 @@ them, the router, which raised D1 to D3.
        column, an empty slot in one row or in both, and one two columns
        away), on every pair of three small cells and on 20,000 pairs of
        ku_case_aoi_split drawn with a fixed seed.
+   * - D2
+     - Two drawn cells of twelve fingers a row at drive 2 (ku_case_aoai_2 and
+       ku_case_aoi222_2) stop at the placer's node limit of 2,000,000 before
+       the optimum is proved, and at 10,000,000 as well.
+     - low
+     - The limit stays, because no cell of the first release has more than
+       eight fingers a row. Both cells are kept as listed misses. The
+       reference paper's block-based branch and bound is left for a later
+       release.
+     - ``tests/test_placer.py`` places both under ``make long-tests``, outside
+       CI, since each takes about five minutes of CPU. Both are listed as
+       ``plan:miss:node_limit:ku_case_aoai_2`` and
+       ``plan:miss:node_limit:ku_case_aoi222_2``. In every run,
+       ku_case_nand2_2 is placed at exactly its node count and fails one node
+       below it.

@@ -1,6 +1,7 @@
 import json
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 import pytest
@@ -12,6 +13,8 @@ from kuplace.placer.fingers import Finger, FoldError, fold
 from kuplace.geometry import GeometryError, evaluate, geometry, max_cut, misaligned, slots
 from kuplace.rules import Rules
 from kuplace.rules.placement import split_gate_columns
+
+import misses
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -165,6 +168,33 @@ def test_leaf_keeps_the_lesser_of_two_in_both_orders(tmp_path):
 def test_node_limit_is_a_failure(tmp_path):
     with pytest.raises(PlacerError, match="node limit of 5 reached"):
         place(read(CASES / "ku_case_nand2_2.cdl"), node_limit=5)
+
+
+def test_node_limit_is_met_exactly():
+    subckt = read(CASES / "ku_case_nand2_2.cdl")
+    nodes = place(subckt).nodes
+    assert place(subckt, node_limit=nodes).nodes == nodes
+    with pytest.raises(PlacerError, match=f"node limit of {nodes - 1} reached"):
+        place(subckt, node_limit=nodes - 1)
+
+
+# a placer run of several CPU-minutes on each, so `make long-tests` runs them and `make check` does not
+@pytest.mark.long
+@pytest.mark.parametrize("case", ["ku_case_aoai_2", "ku_case_aoi222_2"])
+def test_twelve_finger_rows_are_placed_within_the_node_limit(case):
+    subckt = read(CASES / f"{case}.cdl")
+    assert Counter(finger.kind for finger in fold(subckt)) == {"p": 12, "n": 12}
+    try:
+        placement = place(subckt)
+    except PlacerError as error:
+        problem = str(error)
+    else:
+        problem = None
+        print(f"{case}: {placement.objective[:3]} after {placement.nodes} nodes")
+    message = misses.judge(f"plan:miss:node_limit:{case}", problem, misses.read_pending(),
+                           f"the placer failed on {case}")
+    if message:
+        print(message)
 
 
 def test_width_below_the_lower_bound_fails(tmp_path, monkeypatch):

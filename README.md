@@ -8,9 +8,10 @@ The library now holds four physical cells, ku_fill_16, ku_fill_3, ku_decap_16 an
 
 On a fresh machine, from the repository root:
 
-    make          # builds every cell and view under build/
-    make check    # builds the routed block, runs the kit's antenna deck on ku_antdiode_2 and the block,
-                  # prints signoff/pending, runs the tests and `signoff run signoff/kuplace.toml`
+    make              # builds every cell and view under build/
+    make check        # builds the routed block, runs the kit's antenna deck on ku_antdiode_2 and the block,
+                      # prints signoff/pending, runs the tests and `signoff run signoff/kuplace.toml`
+    make long-tests   # runs the test cases of several CPU-minutes each, which no other target runs
 
 `make` creates a Python 3.11 virtual environment in .venv and installs the packages that pyproject.toml names, which are the ones the code imports: klayout, OR-Tools and PySAT (python-sat), and pytest and NumPy for the tests. All were served from PyPI. PyPI holds python-sat only as pre-releases, so 1.9.dev24 is pinned. The flow needs these tools on PATH, as the machine provides them: ngspice, Magic, Netgen, KLayout, Yosys, OpenSTA (`sta`) and `signoff`, with the kit under `$PDK_ROOT/ihp-sg13g2` (default /opt/pdk).
 
@@ -78,6 +79,8 @@ The placement minimises, in this order:
 4. the finger order and flips, compared by FET name, so that the result is reproducible.
 
 The search is a depth-first branch and bound over the PMOS row and then the NMOS row, with the fingers of one FET taken as a multiset. A partial placement is cut only when a lower bound on the whole objective is no better than the best complete placement found. The width bound of a row counts one break fewer than the least number of trails that cover the edges of its diffusion graph, one edge for each finger, which is the gap bound gaps1. The form for n rows, max(0, gaps1 - (n - 1)), is kept for a later double-height option. The netlength, misalignment and cut of the fingers placed so far bound the rest of the objective. The result must be at least as wide as the gap bound, and a search that reaches its node limit (2,000,000 nodes) fails.
+
+Two test cases of twelve fingers a row at drive 2 reach that limit: ku_case_aoai_2, Y = !((A | (D & B)) & (C | (B & A))), and ku_case_aoi222_2, Y = !((B & C) | (C & A) | (D & C)). Both still reach it at 10,000,000 nodes. No cell of the first release has more than eight fingers a row, so the limit stays, and both cases are listed misses in signoff/pending. A run to the limit takes about five minutes of CPU, so the tests of both carry the pytest marker `long`. pyproject.toml leaves such tests out of every pytest run that does not ask for them with `-m long`, as `make long-tests` does. The reference paper proposes its block-based branch and bound for cells of this size (Placement Algorithms, Block-Based Branch-and-Bound), which is left for a later release.
 
 A column whose PMOS and NMOS gates are different nets needs two gate contacts, which do not fit between the bands at the contacted gate pitch. Such a column is legal only beside an empty slot, one that holds no finger in either row, into which one contact moves. kuplace/rules/placement.py holds this rule, and the placer refuses a complete placement that breaks it before any routability check, while the router refuses to route one. The rule leaves the objective as it is, so the misalignment cost still counts. It takes ku_spare_mux2 from its diffusion bound of 8 sites to 10, the width of sg13g2_mux2_1, by placement alone, and ku_spare_a from 7 sites to 8. The enumeration test applies the rule with code of its own and takes the best placement that keeps to it.
 
