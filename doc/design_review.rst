@@ -348,3 +348,17 @@ them, the router, which raised D1 to D3.
        ``plan:miss:node_limit:ku_case_aoi222_2``. In every run,
        ku_case_nand2_2 is placed at exactly its node count and fails one node
        below it.
+   * - D3
+     - One NAND2 at drive 2, drawn twice with the names of its two PMOS
+       swapped, got mirror-image placements at 6 sites. The router gave one
+       7 Metal2 shapes and the other none, CP-SAT stopping at its limit on
+       both, although Metal1 alone serves the placement.
+     - medium
+     - The Metal2 count is proved least by SAT before CP-SAT minimises the
+       wire length (G2).
+     - ``tests/test_router.py`` checks in every run that the two placements
+       are mirror images at 6 sites. Under ``make long-tests`` it routes both
+       (ku_case_nand2_2 and ku_case_nand2_2_swapped), each at 6 sites with
+       no Metal2 and the count proved least, outside CI because each routing
+       takes between 2.5 and 3 minutes of CPU. Metal1 first is open:
+       ``plan:flow:metal1_first``.

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from kuplace.geometry import geometry, slots
 from kuplace.netlist import read
 from kuplace.placer import place
 from kuplace.placer.fingers import fold
@@ -13,6 +14,8 @@ from kuplace.router import CellModel, RoutabilityCheck, Routing, RouterError, Un
 from kuplace.router.catalogue import attach, candidates, frame, routed_nets
 from kuplace.router.model import Cnf, decide
 from kuplace.rules import Rules
+
+import misses
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -391,3 +394,37 @@ def test_metal2_count_past_the_counter_is_not_proved_least():
     model = counted_model(floor=4, found=5, outputs=5)
     report = model.least_metal2([])
     assert report["count"] == 4 and report["proved_least"] and model.incremental.asked == [2, 3, 4]
+
+
+# mirrored NAND2 at drive 2
+def nets_by_position(subckt, row):
+    by_fet = {finger.fet: finger for finger in fold(subckt)}
+    nets = {}
+    for (fet, flip), slot in zip(row, slots(row, by_fet, geometry(RULES).gap_slots)):
+        finger = by_fet[fet]
+        left, right = finger.ends(flip)
+        nets.update({2 * slot: left, 2 * slot + 1: finger.gate, 2 * slot + 2: right})
+    return [nets.get(position) for position in range(max(nets) + 1)]
+
+
+def test_swapped_nand2_is_placed_as_the_mirror_image():
+    first, second = (read(CASES / f"{case}.cdl") for case in ("ku_case_nand2_2", "ku_case_nand2_2_swapped"))
+    one, other = place(first), place(second)
+    assert (one.sites, other.sites) == (6, 6)
+    for upper, lower in zip(one.rows, other.rows):
+        assert nets_by_position(first, upper) == nets_by_position(second, lower)[::-1]
+
+
+# a routing of several CPU-minutes on each, so `make long-tests` runs them and `make check` does not
+@pytest.mark.long
+@pytest.mark.parametrize("case", ["ku_case_nand2_2", "ku_case_nand2_2_swapped"])
+def test_mirrored_nand2_routes_at_six_sites_without_metal2(case):
+    _, report = routed(CASES / f"{case}.cdl")
+    assert report["model"]["sites"] == 6
+    count = report["metal2_count"]["count"]
+    problem = None
+    if count or report["metal2_shapes"]:
+        problem = f"{report['metal2_shapes']} Metal2 and Via1 shapes drawn, least count {count}"
+    message = misses.judge(f"plan:miss:metal2:{case}", problem, misses.read_pending(), f"{case} takes Metal2")
+    if message:
+        print(message)

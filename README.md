@@ -115,6 +115,8 @@ Routability is a SAT question for Cadical195 from PySAT, which keeps one solver 
 
 The chosen placement is routed in two steps on the same model. The count of Metal2 and Via1 shapes comes first: a totalizer over their literals, added to the solver of the width, is asked for at most k - 1 shapes with k the count of the last routing found, until the solver refuses, which proves k least. A count above the totalizer's 64 outputs or a bound left undecided is reported as not proved. OR-Tools CP-SAT then minimises the rest of the cost with the Metal2 count fixed and the least-count routing as its hint, with one worker, seed 1, 200,000 conflicts and 60 units of deterministic time: wire length in nm, 200 for a gate contact and 100 for a pad or for a contact missing from a full stack (Metal2 at four times its length and 2,000 for a via stay in the cost, at a fixed count). A status other than OPTIMAL or FEASIBLE fails the run. The report gives the proved count, and the status, objective, bound and gap of the wire cost. The flow relaxation gives CP-SAT a weak bound, so the gap is printed and is not an open item. A shape of the answer that reaches no device or rail carries nothing, and it is left out of the layout and counted in the report.
 
+ku_case_nand2_2 and ku_case_nand2_2_swapped hold one NAND2 at drive 2, Y = !(A & B), with the names of its two PMOS swapped. The placer gives them mirror-image placements at 6 sites, as sg13g2_nand2_2 has, which a test checks in every run. At review, the router of the time gave one of the two 7 Metal2 shapes and the other none. The router described here routes both at 6 sites with no Metal2, proved least. Each routing takes between 2.5 and 3 minutes of CPU, most of it CP-SAT's 60 units, so the routing tests of the pair carry the marker `long` and run under `make long-tests` only.
+
 Horizontal Metal2 runs across the kit's preferred direction for Metal2 (vertical, 0.48 um pitch), and each such wire blocks the block's Metal2 tracks that it crosses. It is in the model because, in SAT runs made while the router was written and not kept, the best placement of ku_spare_mux2 on geometry was unroutable without it at 10, 11 and 12 sites, and so was the same placement with one more empty slot after its first finger at 11 sites. It is charged as all Metal2 is.
 
 ## Figures
