@@ -101,3 +101,16 @@ ku_tiehilo_1 has 210 candidate shapes at 4 sites. Of the 9 placements that the p
 |---|---|---|---|---|---|
 | SAT check, Cadical195 | 27,172 | 106,701 | 198 | 0.13 s | routable |
 | CP-SAT, least cost | the same literals, less the counters of the SAT encoding | the same clauses, with the at-most-one groups as CP-SAT's own constraints | 14,900 | 5.4 s (5.96 units of deterministic time) | OPTIMAL at a cost of 4,110, no Metal2 |
+
+## Test cases outside CI
+
+Four test cases carry the pytest marker `long`, which pytest leaves out unless asked for with `-m long`, so CI does not run them and `make long-tests` does. The CPU times below were measured with time.process_time around the placer and, for the NAND2 pair, around the placement, the SAT check and `Routing.solve()`. Each run was one process on one core of an 8-core machine running other work, on the case files of commit a6b4884 and the placer and router of commit 110b50d, which the later commits leave unchanged. The runs at 10,000,000 nodes gave that limit to `place()` directly, and they are not kept in the repository. pytest's durations of the four tests under `-m long` were 312 s, 269 s, 153 s and 158 s.
+
+| case | run | CPU | answer |
+|---|---|---|---|
+| ku_case_aoai_2 | placer on geometry, node limit of 2,000,000 | 304 s, and 1,588 s at 10,000,000 nodes | node limit reached, listed in signoff/pending |
+| ku_case_aoi222_2 | placer on geometry, node limit of 2,000,000 | 275 s, and 1,428 s at 10,000,000 nodes | node limit reached, listed in signoff/pending |
+| ku_case_nand2_2 | placement, SAT check, least Metal2 count, CP-SAT | 163 s, of which CP-SAT 116 s | 6 sites, no Metal2, proved least; CP-SAT FEASIBLE at 7,880 against a bound of 2,570 in 60 units |
+| ku_case_nand2_2_swapped | placement, SAT check, least Metal2 count, CP-SAT | 154 s, of which CP-SAT 109 s | 6 sites, no Metal2, proved least; CP-SAT FEASIBLE at 7,060 against a bound of 2,670 in 60 units |
+
+The tests that the same commits add to CI are short. In pytest's durations on the same machine, the enumeration of ku_case_aoi_split (14,745,600 pairs) took 2.4 to 4.0 s, the new tests of the placement rule in the enumeration about 1 s together, and ku_nand2_ro_4's enumeration took 21 to 22 s with the rule against 18.7 s without it. These are development runs, not a run of .ci/run.
