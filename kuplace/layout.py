@@ -135,7 +135,10 @@ def build(cdl, rules):
     searched["generator"] = f"python -m kuplace.layout --cdl {cdl}"
 
     routing = Routing(subckt, placement.rows, placement.sites, rules, cell=check.cells[placement.sites])
-    routing.routable()
+    found = check.found.get((placement.sites, placement.rows))
+    if found is None:
+        raise RouterError(f"{subckt.name}: the search kept no routing of the placement it chose")
+    routing.take(found)
     routing.solve()
     report = {**searched, "routing": routing.report()}
     return drawing(routing), report, searched

@@ -366,10 +366,17 @@ def test_least_metal2_is_proved_by_a_refusal_just_below_it():
     model = counted_model(floor=3, found=9)
     report = model.least_metal2([])
     assert report["count"] == 3 and report["proved_least"]
-    # bisection between the refused and the found: 4 gives a routing of 3, then 1 and 2 are refused
-    assert model.incremental.asked == [4, 1, 2]
-    assert [step["answer"] for step in report["steps"]] == ["routable", "unroutable", "unroutable"]
+    # Metal1 alone first, then bisection between the refused and the found: 4 gives a routing of 3,
+    # then 1 and 2 are refused
+    assert model.incremental.asked == [0, 4, 1, 2]
+    assert [step["answer"] for step in report["steps"]] == ["unroutable", "routable", "unroutable", "unroutable"]
     assert model.metal2_count(model.sat_model) == 3
+
+
+def test_metal1_alone_is_proved_least_in_one_check():
+    model = counted_model(floor=0, found=9)
+    report = model.least_metal2([])
+    assert report["count"] == 0 and report["proved_least"] and model.incremental.asked == [0]
 
 
 def test_least_metal2_without_metal2_needs_no_check():
@@ -385,15 +392,29 @@ def test_undecided_metal2_bound_is_not_a_proof():
     assert report["steps"][-1]["answer"] == "unknown"
 
 
+def test_undecided_metal1_answer_goes_on_to_the_bisection():
+    model = counted_model(floor=3, found=9, undecided={0})
+    report = model.least_metal2([])
+    assert model.incremental.asked == [0, 4, 1, 2]
+    assert report["count"] == 3 and report["proved_least"] and report["steps"][0]["answer"] == "unknown"
+
+
+def test_undecided_metal1_answer_is_not_asked_again():
+    model = counted_model(floor=0, found=1, undecided={0})
+    report = model.least_metal2([])
+    assert model.incremental.asked == [0]
+    assert report["count"] == 1 and not report["proved_least"]
+
+
 def test_metal2_count_past_the_counter_is_not_proved_least():
     # the counter reaches 3 shapes; a refusal there says only that more than 3 are needed
     model = counted_model(floor=5, found=9, outputs=4)
     report = model.least_metal2([])
-    assert model.incremental.asked == [3]
+    assert model.incremental.asked == [0, 3]
     assert report["count"] == 9 and not report["proved_least"]
     model = counted_model(floor=4, found=5, outputs=5)
     report = model.least_metal2([])
-    assert report["count"] == 4 and report["proved_least"] and model.incremental.asked == [2, 3, 4]
+    assert report["count"] == 4 and report["proved_least"] and model.incremental.asked == [0, 2, 3, 4]
 
 
 # mirrored NAND2 at drive 2
@@ -415,16 +436,17 @@ def test_swapped_nand2_is_placed_as_the_mirror_image():
         assert nets_by_position(first, upper) == nets_by_position(second, lower)[::-1]
 
 
-# a routing of several CPU-minutes on each, so `make long-tests` runs them and `make check` does not
-@pytest.mark.long
 @pytest.mark.parametrize("case", ["ku_case_nand2_2", "ku_case_nand2_2_swapped"])
 def test_mirrored_nand2_routes_at_six_sites_without_metal2(case):
-    _, report = routed(CASES / f"{case}.cdl")
-    assert report["model"]["sites"] == 6
-    count = report["metal2_count"]["count"]
+    subckt = read(CASES / f"{case}.cdl")
+    placement = place(subckt)
+    routing = Routing(subckt, placement.rows, placement.sites, RULES)
+    assert placement.sites == 6 and routing.routable()
+    least = routing.model.least_metal2(routing.literals)
+    print(f"{case}: SAT {routing.model.sat_report}, Metal2 {least}")
     problem = None
-    if count or report["metal2_shapes"]:
-        problem = f"{report['metal2_shapes']} Metal2 and Via1 shapes drawn, least count {count}"
+    if least["count"] or not least["proved_least"]:
+        problem = f"least Metal2 and Via1 count {least['count']}, proved least: {least['proved_least']}"
     message = misses.judge(f"plan:miss:metal2:{case}", problem, misses.read_pending(), f"{case} takes Metal2")
     if message:
         print(message)

@@ -21,37 +21,13 @@ def netlist(cell):
     return read(path if path.is_file() else ROOT / "tests" / "cases" / f"{cell}.cdl")
 
 
-def kept_routings():
-    """Routings kept in placements/, by cell and rows, from which a check of the same placement may start."""
-    found = {}
-    for path in sorted((ROOT / "placements").glob("*.json")):
-        report = json.loads(path.read_text())
-        shapes = report.get("routing", {}).get("shapes")
-        if shapes:
-            placement = report["placement"]
-            rows = tuple(tuple(entry.partition("@")[0] for entry in placement[kind]) for kind in ("pmos", "nmos"))
-            found[(placement["cell"], rows)] = shapes
-    return found
-
-
-KEPT = kept_routings()
-
-
 def asked(cell, case):
-    """The answer of the compact model to one case of the first router.
-
-    A placement whose routing is kept starts from it: the solver still has
-    to find a routing of its own, so a routable answer stays a proof.
-    """
+    """The answer of the compact model to one case of the first router."""
     if case["rows"] is None:
         return cell.routable(None)
     rows = decoded(case["rows"])
     if case["kind"] == "partial":
         return cell.routable((rows[0], ()), False)
-    start = KEPT.get((cell.subckt.name, tuple(tuple(row) for row in case["rows"])))
-    if start:
-        assumptions = cell.assumptions(rows, True)
-        return cell.model.routable(assumptions, guided=True, start=start)
     return cell.routable(rows, True)
 
 

@@ -10,7 +10,7 @@ from kuplace.rules.placement import split_gate_columns
 # budget of a check on a width or a partial placement, whose undecided answer cuts nothing,
 # and of a complete placement, which an undecided answer leaves out
 PARTIAL_CONFLICTS = 2_000
-COMPLETE_CONFLICTS = 100_000
+COMPLETE_CONFLICTS = 20_000
 
 
 class CellModel:
@@ -79,6 +79,10 @@ class Routing:
     def routable(self, start=None):
         return self.model.routable(self.literals, guided=True, start=start)
 
+    def take(self, found):
+        """Take the routing that a check of the same placement on the same model found."""
+        self.model.sat_report, self.model.sat_model = dict(found[0]), list(found[1])
+
     def solve(self, conflicts=None, work=None, search=None):
         """Least Metal2 count by SAT, then least wire length by CP-SAT at that count, from the SAT routing."""
         self.metal2 = self.model.least_metal2(self.literals)
@@ -127,6 +131,7 @@ class RoutabilityCheck:
         self.sites = None
         self.reports = []
         self.tally = {}
+        self.found = {}
 
     @property
     def cell(self):
@@ -151,6 +156,8 @@ class RoutabilityCheck:
         try:
             answer = self.cell.routable(rows, complete, self.complete_conflicts if complete else self.partial_conflicts)
             report = dict(self.cell.model.sat_report)
+            if answer and complete:
+                self.found[(self.sites, rows)] = (dict(report), list(self.cell.model.sat_model))
         except Unknown:
             # a partial placement stays in the search, a complete one is left undecided
             answer = None if complete else True

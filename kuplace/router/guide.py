@@ -1,6 +1,9 @@
 import heapq
 
-PASSES = 30
+from kuplace.rules.functions import Exclusive
+
+PASSES = 60
+REPAIRS = 5
 PENALTY = 2000
 HISTORY = 1000
 
@@ -10,11 +13,13 @@ class Guide:
 
     Each net is routed in turn, terminal after terminal, by the cheapest path
     over shapes that the placement allows and that no other net's shapes
-    exclude. Design rules between shapes of one net and the area rules are
-    not looked at, so the routing is a start, not an answer. The solver
-    decides on these phases first and mends them by its own conflicts; an
-    answer found this way is as exact as any other, and a refusal is not
-    affected by phases at all.
+    exclude or come too close to. After each pass a spacing rule broken
+    within one net is mended by drawing one of the shapes that would bridge
+    the two, and an area rule by drawing one of the shapes that would grow
+    the polygon; whatever stays broken counts as a clash for the next pass.
+    The routing is a start, not an answer: the solver decides on these
+    phases first and mends them by its own conflicts. An answer found this
+    way is as exact as any other, and a refusal is not affected by phases.
     """
 
     def __init__(self, model):
@@ -37,6 +42,12 @@ class Guide:
         for node in model.nodes.values():
             for shape in node.members:
                 self.excludes.setdefault(shape.name, set()).update(other.name for other in node.members if other is not shape)
+        # pairs too close unless a bridge joins them, which only one net may do
+        self.spaced = {}
+        for constraint in model.bridged:
+            self.spaced.setdefault(constraint.first, set()).add(constraint.second)
+            self.spaced.setdefault(constraint.second, set()).add(constraint.first)
+        self.ordered = {name: sorted(others, key=str) for name, others in self.neighbours.items()}
         self.forget()
 
     def forget(self):
@@ -65,6 +76,12 @@ class Guide:
 
     def carries(self, name, net):
         """Whether a shape or hub may be drawn on a net under the placement."""
+        key = (name, net)
+        if key not in self.carried:
+            self.carried[key] = self.allowed(name, net)
+        return self.carried[key]
+
+    def allowed(self, name, net):
         model = self.model
         if isinstance(name, tuple):
             literal = model.frame.hubs.get(name[1:], {}).get(net)
@@ -100,7 +117,7 @@ class Guide:
                 while path[-1] in before:
                     path.append(before[path[-1]])
                 return path[::-1]
-            for other in sorted(self.neighbours.get(name, ()), key=str):
+            for other in self.ordered.get(name, ()):
                 if not self.carries(other, net):
                     continue
                 if isinstance(other, tuple) or model.shapes[other].fixed:
@@ -122,20 +139,88 @@ class Guide:
             if owner != net:
                 found.add(name)
                 found.update(self.neighbours.get(name, ()))
+                found.update(self.spaced.get(name, ()))
             found.update(self.excluded_by(name))
         return found
 
     def clashes(self):
-        """Drawn shapes that another drawn shape excludes, or that touch a shape of another net."""
+        """Drawn shapes that another drawn shape excludes, touches or comes too close to on another net,
+        and those of a rule that the repair left broken."""
+        self.repair()
         found = set()
         for name, net in self.used.items():
             for other in self.excluded_by(name):
                 if other in self.used:
                     found.update((name, other))
-            for other in self.neighbours.get(name, ()):
+            for other in self.neighbours.get(name, ()) | self.spaced.get(name, set()):
                 if other in self.used and self.used[other] != net:
                     found.update((name, other))
+        for constraint in self.broken():
+            names = (constraint.first, constraint.second) if isinstance(constraint, Exclusive) \
+                else (constraint.shape,) + tuple(constraint.given)
+            found.update(name for name in names if name in self.used)
         return found
+
+    # rules between shapes of one net
+    def drawn(self, name):
+        shape = self.model.shapes[name]
+        if shape.fixed:
+            literal = self.model.present.get(name)
+            return literal is None or literal in self.true
+        return name in self.used
+
+    def net_of(self, name):
+        if name in self.used:
+            return self.used[name]
+        nets = self.model.routed(self.model.shapes[name])
+        return nets[0] if len(nets) == 1 else None
+
+    def free(self, name, net):
+        """Whether an optional shape can join the net without a clash with what is drawn."""
+        if name in self.used or self.model.shapes[name].fixed or not self.carries(name, net):
+            return False
+        if any(other in self.used for other in self.excluded_by(name)):
+            return False
+        return not any(self.used.get(other, net) != net for other in self.neighbours.get(name, ())
+                       if not isinstance(other, tuple))
+
+    def broken(self):
+        found = []
+        for constraint in self.model.bridged:
+            if self.drawn(constraint.first) and self.drawn(constraint.second) \
+                    and not any(self.drawn(name) for name in constraint.unless):
+                found.append(constraint)
+        for constraint in self.model.needs:
+            if self.drawn(constraint.shape) and all(self.drawn(name) for name in constraint.given) \
+                    and not any(self.drawn(name) for name in constraint.others):
+                found.append(constraint)
+        return found
+
+    def repair(self):
+        """Draw the cheapest bridge of each spacing rule broken within one net, and the cheapest
+        shape that grows each polygon below its area rule, until nothing more can be drawn."""
+        for _ in range(REPAIRS):
+            drawn = False
+            for constraint in self.broken():
+                if isinstance(constraint, Exclusive):
+                    net = self.net_of(constraint.first)
+                    if net is None or net != self.net_of(constraint.second):
+                        continue
+                    options = constraint.unless
+                else:
+                    net = self.net_of(constraint.shape)
+                    if net is None:
+                        continue
+                    options = constraint.others
+                if any(self.drawn(name) for name in options):
+                    continue
+                free = sorted((name for name in options if self.free(name, net)),
+                              key=lambda name: (self.model.shapes[name].cost, name))
+                if free:
+                    self.used[free[0]] = net
+                    drawn = True
+            if not drawn:
+                break
 
     def route_net(self, net):
         """Rip up one net and route it again, terminal after terminal, from its root."""
@@ -171,6 +256,7 @@ class Guide:
         if not ok:
             return None
         self.true = set(implied) | set(assumptions) | {model.cnf.true}
+        self.carried = {}
         order = sorted(model.nets, key=lambda net: (-len(model.nets[net]), net))
         self.used, self.history = {}, {}
         best = None
@@ -215,7 +301,7 @@ class Guide:
             if name in goal:
                 reached = name
                 break
-            for other in sorted(self.neighbours.get(name, ()), key=str):
+            for other in self.ordered.get(name, ()):
                 if other in tree and other not in before:
                     before[other] = name
                     queue.append(other)

@@ -1,3 +1,4 @@
+import sys
 import time
 
 from ortools.sat.python import cp_model
@@ -220,6 +221,7 @@ class Model:
     def build_rules(self, rules, names):
         self.rule_counts = {}
         self.excluded = set()
+        self.bridged, self.needs = [], []
         for constraint in rule_constraints(list(self.shapes.values()), rules, names):
             self.rule_counts[constraint.rule] = self.rule_counts.get(constraint.rule, 0) + 1
             if isinstance(constraint, Forbid):
@@ -234,10 +236,13 @@ class Model:
                 self.cnf.add([-self.on(first), -self.on(second)] + [self.on(self.shapes[name]) for name in constraint.unless])
                 if not constraint.unless:
                     self.excluded.add(frozenset((first.name, second.name)))
+                else:
+                    self.bridged.append(constraint)
             elif isinstance(constraint, NeedsAny):
                 shape = self.shapes[constraint.shape]
                 given = [-self.on(self.shapes[name]) for name in constraint.given]
                 self.cnf.add([-self.on(shape)] + given + [self.on(self.shapes[name]) for name in constraint.others])
+                self.needs.append(constraint)
 
         # touching shapes without a common net never both appear
         for first, second in self.links:
@@ -545,11 +550,12 @@ class Model:
     def least_metal2(self, assumptions, conflicts=METAL2_CONFLICTS):
         """Least count of Metal2 and Via1 shapes for a routable placement, by bisection.
 
-        Each step asks for at most k shapes between the greatest count
-        refused and the least found; a routing found lowers the upper end to
-        its own count, a refusal raises the lower end. The count is proved
-        least once k - 1 is refused. sat_model is left at a routing with the
-        least count found.
+        Metal1 alone is asked first, which is often quick to answer either
+        way. Then each step asks for at most k shapes between the greatest
+        count refused and the least found; a routing found lowers the upper
+        end to its own count, a refusal raises the lower end. The count is
+        proved least once k - 1 is refused. sat_model is left at a routing
+        with the least count found.
         """
         model = getattr(self, "sat_model", None)
         if model is None:
@@ -557,19 +563,26 @@ class Model:
         checker = self.checker()
         bound = checker.cardinality(self.metal2, METAL2_BOUND)
         found = self.metal2_count(model)
-        low = 0
+        low = least = 0
         steps = []
         while low < found:
-            limit = min((low + found - 1) // 2, len(bound) - 1)
-            if limit < low:
+            limit = 0 if not steps else min(max((low + found - 1) // 2, least), len(bound) - 1)
+            if limit < low or limit >= found:
                 break
             try:
                 answer, report = checker.check(list(assumptions) + [-bound[limit]], conflicts)
             except Unknown:
                 steps.append({"at_most": limit, "answer": "unknown", "conflicts": conflicts})
+                print(f"  Metal2 at most {limit}: unknown, {conflicts} conflicts", file=sys.stderr, flush=True)
+                # an undecided Metal1 answer still leaves the bisection to try, from one shape up
+                if len(steps) == 1:
+                    least = 1
+                    continue
                 break
             steps.append({"at_most": limit, "answer": report["answer"], "conflicts": report["conflicts"],
                           "cpu_s": report["cpu_s"]})
+            print(f"  Metal2 at most {limit}: {report['answer']}, {report['conflicts']} conflicts",
+                  file=sys.stderr, flush=True)
             if answer:
                 model = report["model"]
                 found = self.metal2_count(model)

@@ -1,0 +1,56 @@
+from pathlib import Path
+
+from kuplace.netlist import read
+from kuplace.placer import place
+from kuplace.router import CellModel
+from kuplace.router.guide import Guide
+from kuplace.rules import Rules
+
+CASES = Path(__file__).resolve().parents[1] / "tests" / "cases"
+RULES = Rules()
+
+
+def guided(name="ku_case_nand2_1"):
+    subckt = read(CASES / f"{name}.cdl")
+    placement = place(subckt)
+    cell = CellModel(subckt, placement.sites, RULES)
+    assumptions = cell.assumptions(placement.rows, True)
+    guide = Guide(cell.model)
+    phases = guide.phases(assumptions, cell.model.checker().solver)
+    return cell, assumptions, guide, phases
+
+
+def test_greedy_routing_keeps_every_rule_and_completes():
+    cell, assumptions, guide, phases = guided()
+    assert (guide.clashed, guide.missed, guide.broken()) == (0, [], [])
+    drawn = [literal for literal in phases if literal > 0 and literal in cell.model.drawn]
+    answer, report = cell.model.checker().check(list(assumptions) + drawn, 1_000)
+    assert answer is True
+
+
+def test_repair_draws_a_missing_bridge_and_a_missing_extension():
+    cell, assumptions, guide, phases = guided()
+    model = cell.model
+    optional = {name for name in guide.used if not model.shapes[name].fixed}
+    kinds = ((model.bridged, lambda rule: rule.unless, lambda rule: (rule.first, rule.second)),
+             (model.needs, lambda rule: rule.others, lambda rule: (rule.shape,) + tuple(rule.given)))
+    for rules, options, holders in kinds:
+        found = None
+        for rule in rules:
+            drawn = [name for name in options(rule) if guide.drawn(name)]
+            if len(drawn) == 1 and drawn[0] in optional and all(guide.drawn(name) for name in holders(rule)):
+                found = rule, drawn[0]
+                break
+        assert found, "no rule held by exactly one optional shape"
+        rule, name = found
+        net = guide.used.pop(name)
+        assert rule in guide.broken()
+        guide.repair()
+        assert rule not in guide.broken()
+        assert any(guide.used.get(other) == net for other in options(rule))
+
+
+def test_contradicting_assumptions_give_no_phases():
+    cell, assumptions, guide, _ = guided()
+    first = assumptions[0]
+    assert guide.phases([first, -first], cell.model.checker().solver) is None
