@@ -10,13 +10,8 @@ ROUTED := ku_tiehilo_1 ku_spare_mux2
 ANTENNA := ku_antdiode_2
 CELLS := $(PHYSICAL) $(ROUTED) $(ANTENNA)
 # logic cells searched with the router's checks but not routed yet
-SEARCHED := ku_spare_a ku_inv_ro_8
-# searched by `make search` alone, into placements/, because their search is too long for every build;
-# the routed one is routed on the placement kept there
-GIVEN := ku_spare_mux2
-SLOW := ku_nand2_ro_4
-PLACED := $(filter-out $(GIVEN),$(ROUTED))
-LOGIC := $(PLACED) $(SEARCHED)
+SEARCHED := ku_spare_a ku_inv_ro_8 ku_nand2_ro_4
+LOGIC := $(ROUTED) $(SEARCHED)
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 CONFIG := signoff/kuplace.toml
 PENDING := signoff/pending
@@ -63,26 +58,13 @@ build/layout/ku_antdiode_2.py build/certificates/ku_antdiode_2.json &: cells/ku_
 ROUTER_SOURCES := $(wildcard kuplace/placer/*.py kuplace/router/*.py kuplace/rules/*.py) kuplace/geometry.py kuplace/netlist.py kuplace/shapes.py kuplace/search.py kuplace/template_sg13g2.py rules/sg13g2.py
 
 # the placer's whole search with the router's checks, then the routing of the placement found
-$(PLACED:%=build/layout/%.py): build/layout/%.py: cells/%.cdl $(ROUTER_SOURCES) kuplace/layout.py kuplace/physical.py | $(VENV)/.done
+$(ROUTED:%=build/layout/%.py): build/layout/%.py: cells/%.cdl $(ROUTER_SOURCES) kuplace/layout.py kuplace/physical.py | $(VENV)/.done
 	$(PY) -m kuplace.layout --cdl $< --out $@ --report build/route/$*.json --search build/search/$*.json
 
-$(PLACED:%=build/search/%.json): build/search/%.json: build/layout/%.py
+$(ROUTED:%=build/search/%.json): build/search/%.json: build/layout/%.py
 	@test -f $@ || { echo "$@: not written by the layout command"; exit 1; }
 
-$(GIVEN:%=build/layout/%.py): build/layout/%.py: cells/%.cdl placements/%.json $(ROUTER_SOURCES) kuplace/layout.py kuplace/physical.py | $(VENV)/.done
-	$(PY) -m kuplace.layout --cdl $< --placement placements/$*.json --out $@ --report build/route/$*.json
-
-# the whole search of the slow cells into placements/, with the routing of those routed on a kept placement
-.PHONY: search
-search: $(GIVEN:%=build/given/%.json) $(SLOW:%=build/search/%.json)
-	@mkdir -p placements
-	@for cell in $(GIVEN); do cp build/given/$$cell.json placements/$$cell.json; done
-	@for cell in $(SLOW); do cp build/search/$$cell.json placements/$$cell.json; done
-
-build/given/%.json: cells/%.cdl $(ROUTER_SOURCES) kuplace/layout.py kuplace/physical.py | $(VENV)/.done
-	$(PY) -m kuplace.layout --cdl $< --out build/given/$*.py --report $@
-
-$(SEARCHED:%=build/search/%.json) $(SLOW:%=build/search/%.json): build/search/%.json: cells/%.cdl $(ROUTER_SOURCES) | $(VENV)/.done
+$(SEARCHED:%=build/search/%.json): build/search/%.json: cells/%.cdl $(ROUTER_SOURCES) | $(VENV)/.done
 	$(PY) -m kuplace.search --cdl $< --out $@
 
 build/gds/%.gds: build/layout/%.py | $(VENV)/.done

@@ -231,7 +231,7 @@ them, the router, which raised D1 to D3.
        one column with two gate nets has no legal placement, the rule is
        checked on three placements, and ku_spare_mux2 is placed at 10 sites
        against its diffusion bound of 8. ``tests/test_router.py``: the router
-       refuses such a column. ku_spare_mux2 is routed at 11 sites and passes
+       refuses such a column. ku_spare_mux2 is routed at 10 sites and passes
        signoff's drc. The certificate, which must apply it too, is open:
        ``plan:flow:certificates``.
    * - F4
@@ -269,11 +269,13 @@ them, the router, which raised D1 to D3.
      - ``tests/test_encode.py`` checks each encoding and the choice by
        measured size. ``tests/test_router_answers.py`` asks the compact model
        every decided answer of the first router. ``tests/test_search.py``
-       fails when the build's search differs from placements/. The
-       drop_m1_spacing fault routes build/route/ku_spare_mux2.json. The
-       figures are in the CI budget, from one run of .ci/run on two cores.
-       The open parts stand in ``plan:router:model_size`` and
-       ``plan:router:search_time``.
+       fails when the build's search differs from placements/ for each of
+       the five logic cells, all searched in ``make``. ``tests/test_guide.py``
+       checks that the greedy routing keeps every rule and mends a missing
+       bridge and a missing extension. The drop_m1_spacing fault routes
+       build/route/ku_spare_mux2.json. The figures are in the CI budget,
+       from one run of .ci/run on two cores. The open parts stand in
+       ``plan:router:model_size`` and ``plan:flow:search_time:ku_spare_mux2``.
    * - G2
      - An undecided Metal1 answer admitted Metal2 and was only recorded, and
        a wire-length gap to the weak flow bound would have stood in the
@@ -284,9 +286,10 @@ them, the router, which raised D1 to D3.
        term of its own ahead of the wire length. The wire-length gap is
        printed and is no pending row. An undecided width below the reported
        one leaves the width open in signoff/pending.
-     - ``tests/test_router.py``: the descent of the Metal2 count stops at one
-       refusal, an undecided bound or a count past the counter is no proof,
-       and a refused placement has no routing to count. The routing report
+     - ``tests/test_router.py``: the Metal2 count asks Metal1 alone first,
+       an undecided Metal1 answer goes on to the bisection, the descent stops
+       at one refusal, an undecided bound or a count past the counter is no
+       proof, and a refused placement has no routing to count. The routing report
        of every routed cell gives the count, the proof and the gap. Metal1
        first, whose undecided answer must add a pending row, is not built
        yet: ``plan:flow:metal1_first``.
@@ -355,10 +358,9 @@ them, the router, which raised D1 to D3.
        both, although Metal1 alone serves the placement.
      - medium
      - The Metal2 count is proved least by SAT before CP-SAT minimises the
-       wire length (G2).
+       wire length (G2), and Metal1 alone is asked first.
      - ``tests/test_router.py`` checks in every run that the two placements
-       are mirror images at 6 sites. Under ``make long-tests`` it routes both
-       (ku_case_nand2_2 and ku_case_nand2_2_swapped), each at 6 sites with
-       no Metal2 and the count proved least, outside CI because each routing
-       takes between 2.5 and 3 minutes of CPU. Metal1 first is open:
+       are mirror images at 6 sites, and routes both (ku_case_nand2_2 and
+       ku_case_nand2_2_swapped) at 6 sites with a least Metal2 count of 0,
+       proved by Metal1 alone. Metal1 first in the search is open:
        ``plan:flow:metal1_first``.

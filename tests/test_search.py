@@ -6,8 +6,7 @@ import pytest
 from kuplace.search import differences, stripped, summary
 
 ROOT = Path(__file__).resolve().parents[1]
-# the searches of ku_spare_mux2 and ku_nand2_ro_4 run outside the build
-LOGIC = ("ku_tiehilo_1", "ku_spare_a", "ku_inv_ro_8")
+LOGIC = ("ku_tiehilo_1", "ku_spare_mux2", "ku_spare_a", "ku_inv_ro_8", "ku_nand2_ro_4")
 
 
 # the build reproduces the committed search reports

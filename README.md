@@ -49,17 +49,17 @@ signoff runs no antenna rules, so `make antenna` runs the kit's antenna deck (ru
 
 ## Logic cells
 
-The logic cells are static CMOS netlists in cells/, drawn from the FET counts of the first release. Each FET gate sits on a signal, never on VDD or VSS. ku_tiehilo_1 and ku_spare_mux2 are placed, routed and drawn at the widths below. ku_spare_a and ku_inv_ro_8 are placed by the search with the router's checks in every build (see Placement and Routing), and ku_nand2_ro_4 by `make search` alone, because its search took 1,650 s of CPU. Each width below holds a placement that the SAT check found routable, but these three cells are not routed and drawn yet, so their area goals stay open. The widths are those of placements/, which the build must reproduce.
+The logic cells are static CMOS netlists in cells/, drawn from the FET counts of the first release. Each FET gate sits on a signal, never on VDD or VSS. Every build places each of them from its CDL by the search with the router's checks (see Placement and Routing), and routes and draws ku_tiehilo_1 and ku_spare_mux2. ku_spare_a, ku_nand2_ro_4 and ku_inv_ro_8 each hold a placement that the SAT check found routable, but they are not routed and drawn yet, so their area goals stay open. The widths are those of placements/, which the build must reproduce.
 
 | cell | function | FETs | fingers, PMOS + NMOS | placed width | nearest kit cells |
 |---|---|---|---|---|---|
 | ku_tiehilo_1 | HI = 1, LO = 0 | 4 | 2 + 2 | 4 sites (1.92 um), routed | sg13g2_tiehi with sg13g2_tielo (8 sites) |
-| ku_spare_mux2 | X = S ? A1 : A0 | 12 | 6 + 6 | 11 sites (5.28 um), routed; 10 on geometry, diffusion bound 8 | sg13g2_mux2_1 (10 sites) |
+| ku_spare_mux2 | X = S ? A1 : A0 | 12 | 6 + 6 | 10 sites (4.80 um), routed; 8 and 9 refused by the placement rule; two better placements undecided | sg13g2_mux2_1 (10 sites) |
 | ku_spare_a | Y1 = !(A1 & B1), Y2 = !(A2 \| B2), Y3 = !A3 | 10 | 5 + 5 | 8 sites, searched; 7 refused by the placement rule | sg13g2_nand2_1, sg13g2_nor2_1 and sg13g2_inv_1 (11 sites) |
-| ku_nand2_ro_4 | Y = !(A & B) at drive 4 | 4 | 8 + 8 | 10 sites, equal to its gap bound, searched by `make search`; two better placements undecided | sg13g2_nand2_2 (6 sites) |
+| ku_nand2_ro_4 | Y = !(A & B) at drive 4 | 4 | 8 + 8 | 10 sites, searched, equal to its gap bound | sg13g2_nand2_2 (6 sites) |
 | ku_inv_ro_8 | Y = !A at drive 8 | 2 | 8 + 8 | 10 sites, searched, equal to its gap bound | sg13g2_inv_8 (10 sites) |
 
-ku_spare_mux2 is routed at 11 sites, one more than sg13g2_mux2_1, so its area goal stays open in signoff/pending. Its placement is the one that the first router's search found (commit 83eccfb): at 8 and 9 sites no placement keeps the rule for columns of two gate nets, at 10 sites four complete checks ran out of their budget of 100,000 conflicts, so 10 sites is undecided, not refused, and at 11 sites one better placement was undecided and the next was routable. That search took 941 s of CPU. The search on the compact model was tried in this session's development runs and spent about 8 minutes of CPU on the first undecided check at 10 sites alone, so it is still too long for every build: `make` routes the placement kept in placements/ku_spare_mux2.json, `make search` runs the whole search outside CI, and both points stand in signoff/pending. The kept file also holds the shapes of the routing made from it, from which the next SAT check of the same placement starts (see Routing). The first kept routing started from a routing of the first router's model on the same placement. The Metal2 count of the routing and whether it is proved least are given in build/route/ku_spare_mux2.json and doc/budget.md, and the kit's cell uses no Metal2.
+ku_spare_mux2 is routed at 10 sites, the width of sg13g2_mux2_1. At 8 and 9 sites no placement keeps the rule for columns of two gate nets. At 10 sites the checks of two placements of lower cost ran out of their 20,000 conflicts, so the placement is the best of those decided rather than the best of its width, and that stands in signoff/pending. Its search took 478 s of CPU, more than the plan's 5 minutes (see doc/budget.md). The routing holds 35 Metal2 and Via1 shapes where the kit's cell holds none. Metal1 alone was refused for this placement, and the next bound of the count was undecided, so the count is not proved least. The figures are those of the reports in placements/ and build/route/. The first router placed the cell at 11 sites (commit 83eccfb), with 10 sites undecided after four checks of 100,000 conflicts each.
 
 Liberty for ku_spare_mux2 comes from its extracted netlist at both corners, with S to X split by `when`. tests/test_internal_power.py compares the internal energy of A0 to X and of S to X (when A0&!A1) at the middle table point with a second ngspice run that integrates the supply current over the edge, on the schematic and on the extracted netlist, within 2 %. The same runs give the energy of an input edge while X holds (S with A0 and A1 both high), which Liberty does not carry yet: about -0.2 fJ on the rising edge of S and 6.5 fJ on the falling edge at typical, on the schematic. The test holds both figures to within 0.05 fJ, a margin that a factor of 2 or a swapped edge would fall outside.
 
@@ -107,15 +107,15 @@ The router's model is built once for each cell and width. A width of W sites hol
 
 Every shape that is used carries one net, and two shapes that touch carry the same one, which is how a short is refused apart from every spacing rule. The rules are applied by query and checking functions in kuplace/rules/functions.py, registered under the rules' names, with values from rules/sg13g2.py. Two shapes closer than a spacing rule that do not touch may not both be used, unless a third shape that covers the gap between them is used as well. The same holds for two shapes that join but leave a notch narrower than the spacing rule between two of their other rectangles, unless one of the two fills it. Two shapes that join through a neck narrower than the width rule (an overlap whose diagonal is below Gat.a, M1.a or M2.a) may not both be used. A shape below the area rule needs one touching neighbour that brings it to the limit, or two that do together. The rules of the layers in scope that no function checks are listed in the same file with the reason, most of them met by the row template or by the construction of the shapes. A device shape that only some placements draw enters the same constraints under its own literal, so a rule that two device shapes break together refuses that placement.
 
-Each net is wired as a multicommodity flow from one root terminal to each of its others. The terminals are the source, drain and gate of every finger, the rail of a supply and the pin of a signal. A finger's source or drain joins the diffusion of its column under the literal of the finger's position, and the diffusion of a column joins the contact stacks on it, so two fingers that share a column need no wire between them. A gate joins the gate line of its slot. The root is the rail, or else the first finger terminal by name, and never a pin, because a pin joins every pad of its net and paths through it would leave the net in pieces. Every signal pin has a pad, so it holds a Via1 landing on the track grid, and the LEF writer refuses a pin that does not. The pad need not be clear of the cell's own Metal2, which its LEF gives as an obstruction, and on ku_spare_mux2 the cell's Metal2 comes within M2.b of the Metal2 of a via on the centre of pin A0's pad, so OpenROAD finds no access point on A0. A rule that kept Metal2 away from the pad through which each pin is reached was tried, and with it the routing of the committed placement stayed undecided within 500,000 conflicts, so it is not in the model and the cell's pin access is an open item.
+Each net is wired as a multicommodity flow from one root terminal to each of its others. The terminals are the source, drain and gate of every finger, the rail of a supply and the pin of a signal. A finger's source or drain joins the diffusion of its column under the literal of the finger's position, and the diffusion of a column joins the contact stacks on it, so two fingers that share a column need no wire between them. A gate joins the gate line of its slot. The root is the rail, or else the first finger terminal by name, and never a pin, because a pin joins every pad of its net and paths through it would leave the net in pieces. Every signal pin has a pad, so it holds a Via1 landing on the track grid, and the LEF writer refuses a pin that does not. The pad need not be clear of the cell's own Metal2, which its LEF gives as an obstruction. In the routing of ku_spare_mux2 at 11 sites the cell's Metal2 came within M2.b of the Metal2 of a via on the centre of pin A0's pad, so OpenROAD found no access point on A0, and the routing at 10 sites has not been tried in a block. A rule that kept Metal2 away from the pad through which each pin is reached was tried on the 11-site placement, and with it the routing stayed undecided within 500,000 conflicts, so it is not in the model and the cell's pin access is an open item.
 
 The flow runs over nodes rather than shapes. Shapes that exclude one another (two stacks of one column, a wire and a contact closer than M1.b, two shapes that touch without a common net) are grouped greedily into cliques, in a fixed order, and each clique is one node of the flow whose members are drawn at most one at a time, as in the reference paper's contraction of routing shapes (Routing, section on routing shapes). A node has one literal for each net its members may carry. Two nodes that touch get one link literal, which holds only where two of their members touch and are drawn and then asks both nodes for one net, with one clause for each net. Each commodity has a flow literal for each direction of each link whose nodes may carry its net, and a flow into a node needs only the link, because the net travels along the path from the source. A node on a path is entered once and left once, through a literal of its own for each commodity. Each at-most-one group is encoded pairwise, by a sequential counter, by the two-product encoding or bitwise, whichever has the fewest clauses and variables together for its size (kuplace/router/encode.py, tests/test_encode.py), and CP-SAT takes the groups and the flow balances as its own constraints.
 
-Routability is a SAT question for Cadical195 from PySAT, which keeps one solver for each width and asks it again under the literals of each placement, so that clauses learned on one placement serve the next. The question for a whole width (no literals) and for a partial placement (the PMOS row, with the breaks inside it empty) gets a budget of 2,000 conflicts, and an undecided answer cuts nothing. A complete placement gets 100,000 conflicts in the search. Its check is first asked whole under 2,000 of them, which decides most refusals. Then a greedy router (kuplace/router/guide.py) routes the placement net by net over the shapes that it allows, with negotiated costs for shapes that two nets want, and the solver is asked whether that routing can be completed, with its shapes as assumptions, under 2,000 conflicts. A refusal names the shapes to blame, which the next greedy routing avoids, for up to eight rounds. A completion is a routing of the whole model and answers the check. Otherwise the check is asked whole once more with the rest of its budget and the last greedy routing as the solver's preferred phases. The guide changes where the solver looks first, never what it may answer. A placement given to the layout command must name each finger at the slot that its row gives it, or the run fails. It is checked once under 500,000 conflicts, and an undecided answer there fails the run.
+Routability is a SAT question for Cadical195 from PySAT, which keeps one solver for each width and asks it again under the literals of each placement, so that clauses learned on one placement serve the next. The question for a whole width (no literals) and for a partial placement (the PMOS row, with the breaks inside it empty) gets a budget of 2,000 conflicts, and an undecided answer cuts nothing. A complete placement gets 20,000 conflicts in the search. Its check is first asked whole under 2,000 of them, which decides most refusals. Then a greedy router (kuplace/router/guide.py) routes the placement net by net over the shapes that it allows, with negotiated costs for shapes that two nets want or that lie closer than a spacing rule on two nets. After each of its passes a spacing rule broken within one net is mended by drawing one of the shapes that bridge the gap, and an area rule by drawing one of the shapes that bring the polygon to the limit. What stays broken counts as a clash in the next pass, and the router stops at the first pass without a clash, or after 60. The solver is then asked whether that routing can be completed, with its shapes as assumptions, under 2,000 conflicts. A refusal names the shapes to blame, which the next greedy routing avoids, for up to eight rounds. A completion is a routing of the whole model and answers the check. Otherwise the check is asked whole once more with the rest of its budget and the last greedy routing as the solver's preferred phases. The guide changes where the solver looks first, never what it may answer. A placement given to the layout command must name each finger at the slot that its row gives it, or the run fails. It is checked once under 500,000 conflicts, and an undecided answer there fails the run.
 
-The chosen placement is routed in two steps on the same model. The count of Metal2 and Via1 shapes comes first: a totalizer over their literals, added to the solver of the width, is asked for at most k - 1 shapes with k the count of the last routing found, until the solver refuses, which proves k least. A count above the totalizer's 64 outputs or a bound left undecided is reported as not proved. OR-Tools CP-SAT then minimises the rest of the cost with the Metal2 count fixed and the least-count routing as its hint, with one worker, seed 1, 200,000 conflicts and 60 units of deterministic time: wire length in nm, 200 for a gate contact and 100 for a pad or for a contact missing from a full stack (Metal2 at four times its length and 2,000 for a via stay in the cost, at a fixed count). A status other than OPTIMAL or FEASIBLE fails the run. The report gives the proved count, and the status, objective, bound and gap of the wire cost. The flow relaxation gives CP-SAT a weak bound, so the gap is printed and is not an open item. A shape of the answer that reaches no device or rail carries nothing, and it is left out of the layout and counted in the report.
+The chosen placement is routed in two steps on the same model. The count of Metal2 and Via1 shapes comes first. A totalizer over their literals is added to the solver of the width and asked for none at all, which Metal1 alone answers. If that is refused or undecided, the count is bisected between the greatest count refused and the count of the last routing found, each bound under 20,000 conflicts, and the refusal of k - 1 proves k least. A count above the totalizer's 64 outputs or a bound left undecided after Metal1 alone is reported as not proved. The routing counted is the one that the search's own check found, so the chosen placement is not checked twice. OR-Tools CP-SAT then minimises the rest of the cost with the Metal2 count fixed and the least-count routing as its hint, with one worker, seed 1, 200,000 conflicts and 60 units of deterministic time: wire length in nm, 200 for a gate contact and 100 for a pad or for a contact missing from a full stack (Metal2 at four times its length and 2,000 for a via stay in the cost, at a fixed count). A status other than OPTIMAL or FEASIBLE fails the run. The report gives the proved count, and the status, objective, bound and gap of the wire cost. The flow relaxation gives CP-SAT a weak bound, so the gap is printed and is not an open item. A shape of the answer that reaches no device or rail carries nothing, and it is left out of the layout and counted in the report.
 
-ku_case_nand2_2 and ku_case_nand2_2_swapped hold one NAND2 at drive 2, Y = !(A & B), with the names of its two PMOS swapped. The placer gives them mirror-image placements at 6 sites, as sg13g2_nand2_2 has, which a test checks in every run. At review, the router of the time gave one of the two 7 Metal2 shapes and the other none. The router described here routes both at 6 sites with no Metal2, proved least. Each routing takes between 2.5 and 3 minutes of CPU, most of it CP-SAT's 60 units, so the routing tests of the pair carry the marker `long` and run under `make long-tests` only.
+ku_case_nand2_2 and ku_case_nand2_2_swapped hold one NAND2 at drive 2, Y = !(A & B), with the names of its two PMOS swapped. The placer gives them mirror-image placements at 6 sites, as sg13g2_nand2_2 has, which a test checks in every run. At review, the router of the time gave one of the two 7 Metal2 shapes and the other none. The router described here routes both at 6 sites with no Metal2, proved least by Metal1 alone. tests/test_router.py asks the SAT check and the least Metal2 count of both in every run, without CP-SAT, in about 40 s of CPU together.
 
 Horizontal Metal2 runs across the kit's preferred direction for Metal2 (vertical, 0.48 um pitch), and each such wire blocks the block's Metal2 tracks that it crosses. It is in the model because, in SAT runs made while the router was written and not kept, the best placement of ku_spare_mux2 on geometry was unroutable without it at 10, 11 and 12 sites, and so was the same placement with one more empty slot after its first finger at 11 sites. It is charged as all Metal2 is.
 

@@ -14,11 +14,11 @@ The times below come from one run of .ci/run on a clean clone of commit f524168,
 | signoff run | `signoff run signoff/kuplace.toml` with its six fault replays | 380 s, of which the fault replays took 301 s | 4 min and 5 min of fault replays |
 | total | | 1828 s | 60 min |
 
-The test die (12 min) is not built yet and took no time in this run. Its rows in signoff/pending stay open until it is, and this table gains a row as each step lands. Neither do the searches of ku_spare_mux2 and ku_nand2_ro_4, which run by `make search` only (see below).
+The test die (12 min) is not built yet and took no time in this run. Its rows in signoff/pending stay open until it is, and this table gains a row as each step lands.
 
 ## Router model
 
-The router's model of one cell and width is built once and asked under the literals of each placement. The compact model contracts shapes that exclude one another into one flow node, asks one clause for each net on each link between nodes, and encodes each at-most-one group in the encoding that has the fewest clauses and variables together for its size. The compact model's figures below were printed by `CellModel.summary()` on the router of commit 110b50d, the router of this file's commit, and the search reports in placements/ record the same, and the first router's from placements/ku_spare_mux2.json at commit 83eccfb. A shape is counted in the nodes' parentheses once, and the shapes of the nodes include the fixed gate and rail shapes that carry a net.
+The router's model of one cell and width is built once and asked under the literals of each placement. The compact model contracts shapes that exclude one another into one flow node, asks one clause for each net on each link between nodes, and encodes each at-most-one group in the encoding that has the fewest clauses and variables together for its size. The compact model's figures below were printed by `CellModel.summary()` on the router of commit 110b50d, whose model this file's commit leaves unchanged, and the search reports in placements/ record the same, and the first router's from placements/ku_spare_mux2.json at commit 83eccfb. A shape is counted in the nodes' parentheses once, and the shapes of the nodes include the fixed gate and rail shapes that carry a net.
 
 | cell and width | first router, variables and clauses | compact model, variables and clauses | flow variables | nodes (shapes) | node links (shape links) |
 |---|---|---|---|---|---|
@@ -38,7 +38,7 @@ The specification asks at most 500,000 variables and 2,000,000 clauses for ku_sp
 | entered and left at most once each, every in needs an out and every out an in | 530,086 | 2,390,494 | 487 conflicts |
 | one literal of its own that holds exactly when one flow enters and one leaves (kept) | 568,591 | 1,991,643 | 1,608 conflicts, 4,062 without the routing's phases |
 
-All four are exact for connectivity. The forms without conservation were the smallest but left the solver far slower to find a routing, and on ku_spare_mux2's routable placement at 11 sites no form found one within 300,000 conflicts from a fresh solver. With the phases of a known routing of that placement the kept form found one within 1,608 conflicts. This is why every complete check starts from a greedy routing (see the README's Routing section) and why the build routes ku_spare_mux2 from the routing kept in placements/.
+All four are exact for connectivity. The forms without conservation were the smallest but left the solver far slower to find a routing, and on ku_spare_mux2's routable placement at 11 sites no form found one within 300,000 conflicts from a fresh solver. With the phases of a known routing of that placement the kept form found one within 1,608 conflicts. This is why every complete check starts from a greedy routing (see the README's Routing section). The greedy router of the first version looked at no rule between shapes of one net, and on that placement its routing broke 43 spacing and area rules, so each of its rounds was refused at once and the check stayed undecided within 100,000 conflicts (345 s). The greedy router that mends those rules and counts what stays broken as a clash routed the same placement without a broken rule, and the check answered routable in 2,552 conflicts in all (34 s). These runs were made on this file's commit in development and are not kept.
 
 The at-most-one encodings cost the following clauses and variables for a group of n literals, as kuplace/router/encode.py measures them. The least sum of the two is taken for each size: pairwise up to 7 literals, the sequential counter for 8 to 11, and the two-product encoding above.
 
@@ -52,17 +52,17 @@ The at-most-one encodings cost the following clauses and variables for a group o
 
 ## Search and routing of the logic cells
 
-The build searches ku_tiehilo_1, ku_spare_a and ku_inv_ro_8 from their CDLs with the router's checks, and routes ku_tiehilo_1 and ku_spare_mux2. The figures come from the search reports in placements/ and from build/route/, written by `make -j8 build` on commit 110b50d on an 8-core machine running other work. The CPU times are the reports' own.
+The build searches all five logic cells from their CDLs with the router's checks, and routes ku_tiehilo_1 and ku_spare_mux2. The figures come from the search reports in placements/ and from build/route/, written by `make -j8 build` on this file's commit on an 8-core machine running other work. The CPU times are the reports' own. A complete check gets 20,000 conflicts, and the checks of a width and of a partial placement 2,000.
 
-| cell | width (lower bound) | checks: width, partial, complete | CPU of the search | routing |
+| cell | width (lower bound) | routability checks | CPU of the search | routing |
 |---|---|---|---|---|
-| ku_tiehilo_1 | 4 sites (4) | routable in 1,129 conflicts, routable in 0, routable in 686 | 4.4 s | no Metal2, proved least; CP-SAT OPTIMAL at 4,710 in 9.2 units (13.7 s) |
-| ku_spare_a | 8 sites (7, refused by the placement rule) | undecided at 2,000, undecided at 2,000, routable in 13,746 | 116.6 s | not routed yet |
-| ku_inv_ro_8 | 10 sites (10) | undecided at 2,000, undecided at 2,000, routable in 11,328 | 256.8 s | not routed yet |
-| ku_spare_mux2 | 11 sites, kept placement (8) | not searched in the build | | SAT check from the kept routing in 1,605 conflicts (11.1 s); 59 Metal2 and Via1 shapes, the bound of at most 29 undecided within 20,000 conflicts; CP-SAT FEASIBLE at 131,979 against a bound of 1,400 in 60 units (200.7 s) |
-| ku_nand2_ro_4 | 10 sites (10), the best of the decided placements | by `make search`: undecided at 2,000, then two placements undecided at 100,000 conflicts each, and the third routable in 42,564 | 1,650 s | not routed yet |
+| ku_tiehilo_1 | 4 sites (4) | width routable in 1,129 conflicts, partial in 0, complete in 686 | 4.6 s | no Metal2, proved by Metal1 alone in 124 conflicts; CP-SAT OPTIMAL at 4,710 in 9.5 units (13.7 s) |
+| ku_spare_a | 8 sites (7, refused by the placement rule) | width and partial undecided at 2,000, complete routable in 2,639 | 54.7 s | not routed yet |
+| ku_inv_ro_8 | 10 sites (10) | width and partial undecided at 2,000, complete routable in 3,462 | 109.5 s | not routed yet |
+| ku_nand2_ro_4 | 10 sites (10) | width and partial undecided at 2,000, complete routable in 3,063 | 98.4 s | not routed yet |
+| ku_spare_mux2 | 10 sites (8; 8 and 9 refused by the placement rule) | 26 checks: 9 complete placements refused, 2 undecided at 20,000, the next routable in 10,481; 5 partial refused, 8 partial and the width undecided at 2,000 | 478.0 s | 35 Metal2 and Via1 shapes, not proved least: Metal1 alone refused in 7,064 conflicts, at most 17 undecided at 20,000; CP-SAT FEASIBLE at 81,501 against a bound of 1,400 in 60 units (162.5 s) |
 
-ku_spare_mux2 and ku_nand2_ro_4 are searched only by `make search`. On the compact model the first undecided complete check of ku_spare_mux2 at 10 sites took about 8 minutes of CPU for its 100,000 conflicts, so its search takes far longer than the 5 CPU-minutes of the plan, as the first router's 941 s did. ku_nand2_ro_4's search, run on the router of commit 110b50d with `python -m kuplace.search` as `make search` runs it, took 1,650 s of CPU, most of it in its two undecided checks, which is too long for every build. Both stand in signoff/pending.
+Every width below the one reported is refused. ku_spare_mux2's search takes longer than the plan's 5 CPU-minutes, and its placement is the best of those decided at 10 sites, not of every placement of that width. Both stand in signoff/pending. Before the greedy router mended the rules within one net, ku_nand2_ro_4's search left two placements undecided at 100,000 conflicts each and took 1,650 s, ku_spare_a's took 116.6 s and ku_inv_ro_8's 256.8 s (commit 110b50d).
 
 ## CP-SAT settings
 
@@ -77,7 +77,7 @@ On ku_tiehilo_1's placement of the build (MP1@0 MP2~@1 over MN2@0 MN1~@1, 4 site
 | optimize_with_core | OPTIMAL | 4,710 | 4,710 | 0 | 8.5 units | 12.2 s |
 | interleave_search with use_lns_only | FEASIBLE | 4,710 | 1,020 | 0.78 | 60 units | 612 s |
 
-The default search is kept: it and the core-based search reach the optimum in about the same work, and the interleaved searches spend the whole limit without proving it. The interleaved settings also ignore the conflict limit, so only the work limit bounds them. The same comparison on ku_spare_mux2's kept placement had not finished when this file was written, and stands in signoff/pending. At the review, on the first router's model, the interleaved search reached 116,777 against 73,444 for the default in 60 units.
+The default search is kept: it and the core-based search reach the optimum in about the same work, and the interleaved searches spend the whole limit without proving it. The interleaved settings also ignore the conflict limit, so only the work limit bounds them. The same comparison on ku_spare_mux2 is not made yet, and stands in signoff/pending. At the review, on the first router's model, the interleaved search reached 116,777 against 73,444 for the default in 60 units.
 
 ## Placement
 
@@ -104,13 +104,13 @@ ku_tiehilo_1 has 210 candidate shapes at 4 sites. Of the 9 placements that the p
 
 ## Test cases outside CI
 
-Four test cases carry the pytest marker `long`, which pytest leaves out unless asked for with `-m long`, so CI does not run them and `make long-tests` does. The CPU times below were measured with time.process_time around the placer and, for the NAND2 pair, around the placement, the SAT check and `Routing.solve()`. Each run was one process on one core of an 8-core machine running other work, on the case files of commit a6b4884 and the placer and router of commit 110b50d, which the later commits leave unchanged. The runs at 10,000,000 nodes gave that limit to `place()` directly, and they are not kept in the repository. pytest's durations of the four tests under `-m long` were 312 s, 269 s, 153 s and 158 s.
+Two test cases carry the pytest marker `long`, which pytest leaves out unless asked for with `-m long`, so CI does not run them and `make long-tests` does. The CPU times below were measured with time.process_time around the placer, one process on one core of an 8-core machine running other work, on the case files of commit a6b4884 and the placer of commit 110b50d, which the later commits leave unchanged. The runs at 10,000,000 nodes gave that limit to `place()` directly, and they are not kept in the repository. pytest's durations of the two tests under `-m long` were 312 s and 269 s.
 
 | case | run | CPU | answer |
 |---|---|---|---|
 | ku_case_aoai_2 | placer on geometry, node limit of 2,000,000 | 304 s, and 1,588 s at 10,000,000 nodes | node limit reached, listed in signoff/pending |
 | ku_case_aoi222_2 | placer on geometry, node limit of 2,000,000 | 275 s, and 1,428 s at 10,000,000 nodes | node limit reached, listed in signoff/pending |
-| ku_case_nand2_2 | placement, SAT check, least Metal2 count, CP-SAT | 163 s, of which CP-SAT 116 s | 6 sites, no Metal2, proved least; CP-SAT FEASIBLE at 7,880 against a bound of 2,570 in 60 units |
-| ku_case_nand2_2_swapped | placement, SAT check, least Metal2 count, CP-SAT | 154 s, of which CP-SAT 109 s | 6 sites, no Metal2, proved least; CP-SAT FEASIBLE at 7,060 against a bound of 2,670 in 60 units |
+
+The routing tests of ku_case_nand2_2 and ku_case_nand2_2_swapped were first written under the same marker, with `Routing.solve()`, and took 163 s and 154 s of CPU, most of it CP-SAT's 60 units. They now ask the SAT check and the least Metal2 count alone, which Metal1 answers at once, and run in CI in about 40 s together (pytest, one core, development run on this file's commit).
 
 The tests that the same commits add to CI are short. In pytest's durations on the same machine, the enumeration of ku_case_aoi_split (14,745,600 pairs) took 2.4 to 4.0 s, the new tests of the placement rule in the enumeration about 1 s together, and ku_nand2_ro_4's enumeration took 21 to 22 s with the rule against 18.7 s without it. These are development runs, not a run of .ci/run.
