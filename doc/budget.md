@@ -2,17 +2,17 @@
 
 CI must end within 60 minutes on a machine of two cores. .ci/run prints the time of every step as `ci: STEP took N s`, and `make check` prints the times of the tests and of the sign-off run and the 20 slowest tests, so each CI log holds its own figures.
 
-The times below come from one run of .ci/run on a clean clone of commit f524168, made on 2026-12-20 on an 8-core machine of the kind that runs CI, with the run pinned to two cores by `taskset -c 0,1`, HOME set to an empty folder and the shared lock beside the clone. Other work ran on the machine's other cores at the same time. The run built five physical cells, searched, routed and built ku_tiehilo_1, routed and built ku_spare_mux2 on its kept placement, searched ku_spare_a and ku_inv_ro_8, built the routed block and ended SIGNOFF OPEN.
+The times below come from one run of .ci/run on a clean clone of commit febfd9a, made on 2026-12-21 on an 8-core machine of the kind that runs CI, with the run pinned to two cores by `taskset -c 0,1`, HOME set to an empty folder and the shared lock beside the clone. Other work ran on the machine's other cores at the same time. The run built five physical cells, searched, routed and built ku_tiehilo_1 and ku_spare_mux2, searched ku_spare_a, ku_inv_ro_8 and ku_nand2_ro_4, built the routed block and ended SIGNOFF OPEN.
 
 | step | what it runs | measured | planned |
 |---|---|---|---|
-| apt | apt-get update, then make, python3.11 and python3.11-venv | 10 s | 3 min for all installs |
-| venv | the virtual environment with klayout, OR-Tools, PySAT, pytest and NumPy | 82 s | (in the installs) |
-| build | layout scripts, GDS, LEF, extraction, DC and timing runs at two corners, Liberty and Verilog of seven cells, the certificate of ku_antdiode_2, the searches of ku_tiehilo_1, ku_spare_a and ku_inv_ro_8, and the routing of ku_tiehilo_1 and of ku_spare_mux2 on its kept placement (`make -j2 build`) | 625 s | 8 min search and routing, 6 min characterisation |
-| routed block | `make block`: OpenROAD-flow-scripts on the block (91 s, as the target printed) and the kit's antenna deck on its GDS, then `make antenna` on ku_antdiode_2 | 104 s, the check step less the tests and the sign-off run | 3 min |
-| tests | pytest, 887 tests; the slowest are the second build in a copy of the tracked files (88 s, with the searches and routed layout scripts taken from the main build), the timing characterisation of ku_spare_mux2's schematic (66 s), the layout command under a solver whose budget always runs out (40 s) and the compact model's answers to the first router's at 11 sites (24 s) | 627 s | 6 min |
-| signoff run | `signoff run signoff/kuplace.toml` with its six fault replays | 380 s, of which the fault replays took 301 s | 4 min and 5 min of fault replays |
-| total | | 1828 s | 60 min |
+| apt | apt-get update, then make, python3.11 and python3.11-venv | 5 s | 3 min for all installs |
+| venv | the virtual environment with klayout, OR-Tools, PySAT, pytest and NumPy | 42 s | (in the installs) |
+| build | layout scripts, GDS, LEF, extraction, DC and timing runs at two corners, Liberty and Verilog of seven cells, the certificate of ku_antdiode_2, the searches of all five logic cells, and the routing of ku_tiehilo_1 and ku_spare_mux2 (`make -j2 build`) | 733 s | 8 min search and routing, 6 min characterisation |
+| routed block | `make block`: OpenROAD-flow-scripts on the block (79 s, as the target printed) and the kit's antenna deck on its GDS, then `make antenna` on ku_antdiode_2 | 91 s, the check step less the tests and the sign-off run | 3 min |
+| tests | pytest, 915 tests; the slowest are the second build in a copy of the tracked files (84 s, with the searches and routed layout scripts taken from the main build), the compact model's answers to the first router's at 11 sites (65 s), the timing characterisation of ku_spare_mux2's schematic (64 s) and the layout command under a solver whose budget always runs out (33 s) | 664 s | 6 min |
+| signoff run | `signoff run signoff/kuplace.toml` with its six fault replays | 386 s, of which the fault replays took 326 s | 4 min and 5 min of fault replays |
+| total | | 1921 s | 60 min |
 
 The test die (12 min) is not built yet and took no time in this run. Its rows in signoff/pending stay open until it is, and this table gains a row as each step lands.
 
@@ -52,17 +52,17 @@ The at-most-one encodings cost the following clauses and variables for a group o
 
 ## Search and routing of the logic cells
 
-The build searches all five logic cells from their CDLs with the router's checks, and routes ku_tiehilo_1 and ku_spare_mux2. The figures come from the search reports in placements/ and from build/route/, written by `make -j8 build` on this file's commit on an 8-core machine running other work. The CPU times are the reports' own. A complete check gets 20,000 conflicts, and the checks of a width and of a partial placement 2,000.
+The build searches all five logic cells from their CDLs with the router's checks, and routes ku_tiehilo_1 and ku_spare_mux2. The figures come from build/search/ and build/route/ of the .ci/run above, whose search reports match placements/ in everything but CPU time. A complete check gets 20,000 conflicts, and the checks of a width and of a partial placement 2,000.
 
 | cell | width (lower bound) | routability checks | CPU of the search | routing |
 |---|---|---|---|---|
-| ku_tiehilo_1 | 4 sites (4) | width routable in 1,129 conflicts, partial in 0, complete in 686 | 4.6 s | no Metal2, proved by Metal1 alone in 124 conflicts; CP-SAT OPTIMAL at 4,710 in 9.5 units (13.7 s) |
-| ku_spare_a | 8 sites (7, refused by the placement rule) | width and partial undecided at 2,000, complete routable in 2,639 | 54.7 s | not routed yet |
-| ku_inv_ro_8 | 10 sites (10) | width and partial undecided at 2,000, complete routable in 3,462 | 109.5 s | not routed yet |
-| ku_nand2_ro_4 | 10 sites (10) | width and partial undecided at 2,000, complete routable in 3,063 | 98.4 s | not routed yet |
-| ku_spare_mux2 | 10 sites (8; 8 and 9 refused by the placement rule) | 26 checks: 9 complete placements refused, 2 undecided at 20,000, the next routable in 10,481; 5 partial refused, 8 partial and the width undecided at 2,000 | 478.0 s | 35 Metal2 and Via1 shapes, not proved least: Metal1 alone refused in 7,064 conflicts, at most 17 undecided at 20,000; CP-SAT FEASIBLE at 81,501 against a bound of 1,400 in 60 units (162.5 s) |
+| ku_tiehilo_1 | 4 sites (4) | width routable in 1,129 conflicts, partial in 0, complete in 686 | 4.3 s | no Metal2, proved by Metal1 alone in 124 conflicts; CP-SAT OPTIMAL at 4,710 (12.0 s) |
+| ku_spare_a | 8 sites (7, refused by the placement rule) | width and partial undecided at 2,000, complete routable in 2,639 | 49.6 s | not routed yet |
+| ku_inv_ro_8 | 10 sites (10) | width and partial undecided at 2,000, complete routable in 3,462 | 84.3 s | not routed yet |
+| ku_nand2_ro_4 | 10 sites (10) | width and partial undecided at 2,000, complete routable in 3,063 | 76.8 s | not routed yet |
+| ku_spare_mux2 | 10 sites (8; 8 and 9 refused by the placement rule) | 26 checks: 9 complete placements refused, 2 undecided at 20,000, the next routable in 10,481; 5 partial refused, 8 partial and the width undecided at 2,000 | 432.6 s | 35 Metal2 and Via1 shapes, not proved least: Metal1 alone refused in 7,064 conflicts, at most 17 undecided at 20,000; CP-SAT FEASIBLE at 81,501 against a bound of 1,400 in 60 units (148.6 s) |
 
-Every width below the one reported is refused. ku_spare_mux2's search takes longer than the plan's 5 CPU-minutes, and its placement is the best of those decided at 10 sites, not of every placement of that width. Both stand in signoff/pending. Before the greedy router mended the rules within one net, ku_nand2_ro_4's search left two placements undecided at 100,000 conflicts each and took 1,650 s, ku_spare_a's took 116.6 s and ku_inv_ro_8's 256.8 s (commit 110b50d).
+Every width below the one reported is refused. ku_spare_mux2's search takes longer than the plan's 5 CPU-minutes, and its placement is the best of those decided at 10 sites, not of every placement of that width. Both stand in signoff/pending. A profile of the same search on one core of the development machine (429 s in all, a run that is not kept) gave 235 s to 53 SAT checks and 155 s to 24 greedy routings, none of which was free of clashes at 10 sites. Before the greedy router mended the rules within one net, ku_nand2_ro_4's search left two placements undecided at 100,000 conflicts each and took 1,650 s, ku_spare_a's took 116.6 s and ku_inv_ro_8's 256.8 s (commit 110b50d).
 
 ## CP-SAT settings
 
