@@ -332,9 +332,9 @@ them, the router, which raised D1 to D3.
        takes the best placement that keeps it.
      - ``tests/test_enumeration.py`` agrees with the placer on
        ku_case_aoi_split at 8 sites, cost 24 and cut 3. The rule's bit masks
-       are checked against a plain Python form by hand (a first and a last
-       column, an empty slot in one row or in both, and one two columns
-       away), on every pair of three small cells and on 20,000 pairs of
+       are checked against a plain Python form, and both against splits
+       written out for edge cases (a first and a last column, an empty slot
+       in one row or in both, and one two columns away), on every pair of three small cells and on 20,000 pairs of
        ku_case_aoi_split drawn with a fixed seed.
    * - D2
      - Two drawn cells of twelve fingers a row at drive 2 (ku_case_aoai_2 and

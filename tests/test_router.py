@@ -432,8 +432,8 @@ def test_swapped_nand2_is_placed_as_the_mirror_image():
     first, second = (read(CASES / f"{case}.cdl") for case in ("ku_case_nand2_2", "ku_case_nand2_2_swapped"))
     one, other = place(first), place(second)
     assert (one.sites, other.sites) == (6, 6)
-    for upper, lower in zip(one.rows, other.rows):
-        assert nets_by_position(first, upper) == nets_by_position(second, lower)[::-1]
+    for row, mirrored in zip(one.rows, other.rows):
+        assert nets_by_position(first, row) == nets_by_position(second, mirrored)[::-1]
 
 
 @pytest.mark.parametrize("case", ["ku_case_nand2_2", "ku_case_nand2_2_swapped"])

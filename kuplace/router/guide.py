@@ -145,8 +145,7 @@ class Guide:
 
     def clashes(self):
         """Drawn shapes that another drawn shape excludes, touches or comes too close to on another net,
-        and those of a rule that the repair left broken."""
-        self.repair()
+        and those of a rule that is still broken."""
         found = set()
         for name, net in self.used.items():
             for other in self.excluded_by(name):
@@ -164,10 +163,7 @@ class Guide:
     # rules between shapes of one net
     def drawn(self, name):
         shape = self.model.shapes[name]
-        if shape.fixed:
-            literal = self.model.present.get(name)
-            return literal is None or literal in self.true
-        return name in self.used
+        return self.value(self.model.on(shape)) is True if shape.fixed else name in self.used
 
     def net_of(self, name):
         if name in self.used:
@@ -265,6 +261,7 @@ class Guide:
         for _ in range(PASSES):
             self.missed = []
             trees = {net: self.route_net(net) for net in order}
+            self.repair()
             clashes = self.clashes()
             score = (len(self.missed), len(clashes))
             if best is None or score < best[0]:

@@ -575,7 +575,7 @@ class Model:
                 steps.append({"at_most": limit, "answer": "unknown", "conflicts": conflicts})
                 print(f"  Metal2 at most {limit}: unknown, {conflicts} conflicts", file=sys.stderr, flush=True)
                 # an undecided Metal1 answer still leaves the bisection to try, from one shape up
-                if len(steps) == 1:
+                if limit == 0:
                     least = 1
                     continue
                 break

@@ -59,7 +59,7 @@ The logic cells are static CMOS netlists in cells/, drawn from the FET counts of
 | ku_nand2_ro_4 | Y = !(A & B) at drive 4 | 4 | 8 + 8 | 10 sites, searched, equal to its gap bound | sg13g2_nand2_2 (6 sites) |
 | ku_inv_ro_8 | Y = !A at drive 8 | 2 | 8 + 8 | 10 sites, searched, equal to its gap bound | sg13g2_inv_8 (10 sites) |
 
-ku_spare_mux2 is routed at 10 sites, the width of sg13g2_mux2_1. At 8 and 9 sites no placement keeps the rule for columns of two gate nets. At 10 sites the checks of two placements of lower cost ran out of their 20,000 conflicts, so the placement is the best of those decided rather than the best of its width, and that stands in signoff/pending. Its search took 432.6 s of CPU in the CI run that doc/budget.md records, more than the plan's 5 minutes. The routing holds 35 Metal2 and Via1 shapes where the kit's cell holds none. Metal1 alone was refused for this placement, and the next bound of the count was undecided, so the count is not proved least. The figures are those of the reports in placements/ and build/route/. The first router placed the cell at 11 sites (commit 83eccfb), with 10 sites undecided after four checks of 100,000 conflicts each.
+ku_spare_mux2 is routed at 10 sites, the width of sg13g2_mux2_1. At 8 and 9 sites no placement keeps the rule for columns of two gate nets. At 10 sites the checks of two placements of lower cost ran out of their 20,000 conflicts, so the placement is the best of those decided rather than the best of its width, and that stands in signoff/pending. Its search took 432.6 s of CPU in the CI run that doc/budget.md records, more than the plan's 5 minutes. The routing holds 35 Metal2 and Via1 shapes where the kit's cell holds none. Metal1 alone was refused for this placement, and the next bound of the count was undecided, so the count is not proved least. The figures are those of the CI run on commit febfd9a that doc/budget.md records. The first router placed the cell at 11 sites (commit 83eccfb), with 10 sites undecided after four checks of 100,000 conflicts each.
 
 Liberty for ku_spare_mux2 comes from its extracted netlist at both corners, with S to X split by `when`. tests/test_internal_power.py compares the internal energy of A0 to X and of S to X (when A0&!A1) at the middle table point with a second ngspice run that integrates the supply current over the edge, on the schematic and on the extracted netlist, within 2 %. The same runs give the energy of an input edge while X holds (S with A0 and A1 both high), which Liberty does not carry yet: about -0.2 fJ on the rising edge of S and 6.5 fJ on the falling edge at typical, on the schematic. The test holds both figures to within 0.05 fJ, a margin that a factor of 2 or a swapped edge would fall outside.
 
@@ -115,7 +115,7 @@ Routability is a SAT question for Cadical195 from PySAT, which keeps one solver 
 
 The chosen placement is routed in two steps on the same model. The count of Metal2 and Via1 shapes comes first. A totalizer over their literals is added to the solver of the width and asked for none at all, which Metal1 alone answers. If that is refused or undecided, the count is bisected between the greatest count refused and the count of the last routing found, each bound under 20,000 conflicts, and the refusal of k - 1 proves k least. A count above the totalizer's 64 outputs or a bound left undecided after Metal1 alone is reported as not proved. The routing counted is the one that the search's own check found, so the chosen placement is not checked twice. OR-Tools CP-SAT then minimises the rest of the cost with the Metal2 count fixed and the least-count routing as its hint, with one worker, seed 1, 200,000 conflicts and 60 units of deterministic time: wire length in nm, 200 for a gate contact and 100 for a pad or for a contact missing from a full stack (Metal2 at four times its length and 2,000 for a via stay in the cost, at a fixed count). A status other than OPTIMAL or FEASIBLE fails the run. The report gives the proved count, and the status, objective, bound and gap of the wire cost. The flow relaxation gives CP-SAT a weak bound, so the gap is printed and is not an open item. A shape of the answer that reaches no device or rail carries nothing, and it is left out of the layout and counted in the report.
 
-ku_case_nand2_2 and ku_case_nand2_2_swapped hold one NAND2 at drive 2, Y = !(A & B), with the names of its two PMOS swapped. The placer gives them mirror-image placements at 6 sites, as sg13g2_nand2_2 has, which a test checks in every run. At review, the router of the time gave one of the two 7 Metal2 shapes and the other none. The router described here routes both at 6 sites with no Metal2, proved least by Metal1 alone. tests/test_router.py asks the SAT check and the least Metal2 count of both in every run, without CP-SAT, in about 40 s of CPU together.
+ku_case_nand2_2 and ku_case_nand2_2_swapped hold one NAND2 at drive 2, Y = !(A & B), with the names of its two PMOS swapped. The placer gives them mirror-image placements at 6 sites, as sg13g2_nand2_2 has, which a test checks in every run. At review, the router of the time gave one of the two 7 Metal2 shapes and the other none. The router described here routes both at 6 sites with no Metal2, proved least by Metal1 alone. tests/test_router.py asks the SAT check and the least Metal2 count of both in every run, without CP-SAT, in 26.7 s and 20.6 s in the CI run on commit febfd9a.
 
 Horizontal Metal2 runs across the kit's preferred direction for Metal2 (vertical, 0.48 um pitch), and each such wire blocks the block's Metal2 tracks that it crosses. It is in the model because, in SAT runs made while the router was written and not kept, the best placement of ku_spare_mux2 on geometry was unroutable without it at 10, 11 and 12 sites, and so was the same placement with one more empty slot after its first finger at 11 sites. It is charged as all Metal2 is.
 

@@ -38,7 +38,7 @@ The specification asks at most 500,000 variables and 2,000,000 clauses for ku_sp
 | entered and left at most once each, every in needs an out and every out an in | 530,086 | 2,390,494 | 487 conflicts |
 | one literal of its own that holds exactly when one flow enters and one leaves (kept) | 568,591 | 1,991,643 | 1,608 conflicts, 4,062 without the routing's phases |
 
-All four are exact for connectivity. The forms without conservation were the smallest but left the solver far slower to find a routing, and on ku_spare_mux2's routable placement at 11 sites no form found one within 300,000 conflicts from a fresh solver. With the phases of a known routing of that placement the kept form found one within 1,608 conflicts. This is why every complete check starts from a greedy routing (see the README's Routing section). The greedy router of the first version looked at no rule between shapes of one net, and on that placement its routing broke 43 spacing and area rules, so each of its rounds was refused at once and the check stayed undecided within 100,000 conflicts (345 s). The greedy router that mends those rules and counts what stays broken as a clash routed the same placement without a broken rule, and the check answered routable in 2,552 conflicts in all (34 s). These runs were made on this file's commit in development and are not kept.
+All four are exact for connectivity. The forms without conservation were the smallest but left the solver far slower to find a routing, and on ku_spare_mux2's routable placement at 11 sites no form found one within 300,000 conflicts from a fresh solver. With the phases of a known routing of that placement the kept form found one within 1,608 conflicts. This is why every complete check starts from a greedy routing (see the README's Routing section). The greedy router of the first version looked at no rule between shapes of one net, and on that placement its routing broke 43 spacing and area rules, so each of its rounds was refused at once and the check stayed undecided within 100,000 conflicts (345 s). The greedy router that mends those rules and counts what stays broken as a clash routed the same placement without a broken rule, and the check answered routable in 2,552 conflicts in all (34 s). These were development runs, the first on the router of commit 8f94e1d and the second on that of commit 1bd5808, and they are not kept.
 
 The at-most-one encodings cost the following clauses and variables for a group of n literals, as kuplace/router/encode.py measures them. The least sum of the two is taken for each size: pairwise up to 7 literals, the sequential counter for 8 to 11, and the two-product encoding above.
 
@@ -62,7 +62,7 @@ The build searches all five logic cells from their CDLs with the router's checks
 | ku_nand2_ro_4 | 10 sites (10) | width and partial undecided at 2,000, complete routable in 3,063 | 76.8 s | not routed yet |
 | ku_spare_mux2 | 10 sites (8; 8 and 9 refused by the placement rule) | 26 checks: 9 complete placements refused, 2 undecided at 20,000, the next routable in 10,481; 5 partial refused, 8 partial and the width undecided at 2,000 | 432.6 s | 35 Metal2 and Via1 shapes, not proved least: Metal1 alone refused in 7,064 conflicts, at most 17 undecided at 20,000; CP-SAT FEASIBLE at 81,501 against a bound of 1,400 in 60 units (148.6 s) |
 
-Every width below the one reported is refused. ku_spare_mux2's search takes longer than the plan's 5 CPU-minutes, and its placement is the best of those decided at 10 sites, not of every placement of that width. Both stand in signoff/pending. A profile of the same search on one core of the development machine (429 s in all, a run that is not kept) gave 235 s to 53 SAT checks and 155 s to 24 greedy routings, none of which was free of clashes at 10 sites. Before the greedy router mended the rules within one net, ku_nand2_ro_4's search left two placements undecided at 100,000 conflicts each and took 1,650 s, ku_spare_a's took 116.6 s and ku_inv_ro_8's 256.8 s (commit 110b50d).
+Every width below the one reported is refused. ku_spare_mux2's search takes longer than the plan's 5 CPU-minutes, and its placement is the best of those decided at 10 sites, not of every placement of that width. Both stand in signoff/pending. A profile of the same search on one core of the development machine (429 s in all, on the router of commit 1bd5808, a run that is not kept) gave 235 s to 53 SAT checks and 155 s to 24 greedy routings, none of which was free of clashes at 10 sites. Before the greedy router mended the rules within one net, ku_nand2_ro_4's search left two placements undecided at 100,000 conflicts each and took 1,650 s, ku_spare_a's took 116.6 s and ku_inv_ro_8's 256.8 s (commit 110b50d).
 
 ## CP-SAT settings
 
@@ -111,6 +111,6 @@ Two test cases carry the pytest marker `long`, which pytest leaves out unless as
 | ku_case_aoai_2 | placer on geometry, node limit of 2,000,000 | 304 s, and 1,588 s at 10,000,000 nodes | node limit reached, listed in signoff/pending |
 | ku_case_aoi222_2 | placer on geometry, node limit of 2,000,000 | 275 s, and 1,428 s at 10,000,000 nodes | node limit reached, listed in signoff/pending |
 
-The routing tests of ku_case_nand2_2 and ku_case_nand2_2_swapped were first written under the same marker, with `Routing.solve()`, and took 163 s and 154 s of CPU, most of it CP-SAT's 60 units. They now ask the SAT check and the least Metal2 count alone, which Metal1 answers at once, and run in CI in about 40 s together (pytest, one core, development run on this file's commit).
+The routing tests of ku_case_nand2_2 and ku_case_nand2_2_swapped were first written under the same marker, with `Routing.solve()`, and took 163 s and 154 s of CPU, most of it CP-SAT's 60 units. They now ask the SAT check and the least Metal2 count alone, which Metal1 answers at once, and run in CI, where pytest gave them 26.7 s and 20.6 s in the .ci/run on commit febfd9a above.
 
 The tests that the same commits add to CI are short. In pytest's durations on the same machine, the enumeration of ku_case_aoi_split (14,745,600 pairs) took 2.4 to 4.0 s, the new tests of the placement rule in the enumeration about 1 s together, and ku_nand2_ro_4's enumeration took 21 to 22 s with the rule against 18.7 s without it. These are development runs, not a run of .ci/run.
