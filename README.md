@@ -2,7 +2,7 @@
 
 kuplace is a generator and library of physical-only and spare standard cells for IHP SG13G2. Its cells sit in the kit's 3.78 um row beside sg13g2_stdcell and abut it in every flip. Each cell starts as a CDL netlist written for it, is drawn by a generated KLayout Python script, is characterised with ngspice on the netlist that the sign-off extraction writes, and ships with LEF, Liberty at two corners and Verilog.
 
-The library now holds four physical cells, ku_fill_16, ku_fill_3, ku_decap_16 and ku_decap_32, which pass signoff's drc, abutment, lvs, pex, lef, liberty, logic and rebuilt checks and their specification rows. signoff's original check compares the two decaps with every kit cell and leaves out the fillers, which hold no device. ku_antdiode_2, two antenna diodes placed by a CP-SAT model of its own, passes the same checks, original included, and its two specification rows. ku_tiehilo_1, the first logic cell, is placed and routed by the project's placer and router and passes signoff's drc, abutment, lvs, pex, lef, original, liberty, logic and rebuilt checks and its area goal of 1.92 um. The routed block in block/ holds all seven, ku_spare_mux2 sixteen times. ku_spare_mux2 is placed, routed and characterised, and passes the same cell checks but its area goal. As now drawn it stops the block's flow at pin access on A0, so the block has no routed layout and signoff's routed check fails (see Routed block). The other three logic cells are placed by the search with the router's checks in every build. Their routing, layout and views and the test die are listed as open items in signoff/pending.
+The library now holds four physical cells, ku_fill_16, ku_fill_3, ku_decap_16 and ku_decap_32, which pass signoff's drc, abutment, lvs, pex, lef, liberty, logic and rebuilt checks and their specification rows. signoff's original check compares the two decaps with every kit cell and leaves out the fillers, which hold no device. ku_antdiode_2, two antenna diodes placed by a CP-SAT model of its own, passes the same checks, original included, and its two specification rows. ku_tiehilo_1, the first logic cell, is placed and routed by the project's placer and router and passes signoff's drc, abutment, lvs, pex, lef, original, liberty, logic and rebuilt checks and its area goal of 1.92 um. The routed block in block/ holds all seven, ku_spare_mux2 sixteen times. ku_spare_mux2 is placed, routed and characterised at 10 sites and passes the same cell checks and its area goal, at 18.144 um2 against at most 18.1445 um2 (`signoff run` within .ci/run on a clean clone of commit 420672a). The routed block routes all sixteen of its instances (see Routed block). The other three logic cells are placed by the search with the router's checks in every build. Their routing, layout and views and the test die are listed as open items in signoff/pending.
 
 ## Set-up
 
@@ -126,7 +126,7 @@ Horizontal Metal2 runs across the kit's preferred direction for Metal2 (vertical
 
 ## Figures
 
-The decap and fill cells have no logic, so the DC benches benches/decap_dc.sp and benches/fill_dc.sp stand in for signoff's logic and arc checks. Each measures the project's cell and the kit's cells of the same width class in the same run, on the extracted netlists. Leakage is the supply current's magnitude at VDD, and capacitance is the reactive supply current at 1 MHz over 2 pi f.
+The decap and fill cells have no logic, so the DC benches benches/decap_dc.sp and benches/fill_dc.sp stand in for signoff's logic and arc checks. Each measures the project's cell and the kit's cells of the same width class in the same run, on the extracted netlists. Leakage is the supply current's magnitude at VDD, and capacitance is the reactive supply current at 1 MHz over 2 pi f. The gate of each capacitor of ku_decap_16 and ku_decap_32 reaches its rail through the channel of MP1 or MN1, so the cell's capacitance falls as the frequency rises. In the GHz range it can fall below that of the sg13g2_decap_8 cells that the ratios compare with, whose gates lie on the rails. No bench of the project measures the capacitance above 1 MHz.
 
 | figure | typ_1p20V_25C | slow_1p08V_125C | limit |
 |---|---|---|---|
